@@ -19,7 +19,7 @@ nipreuse idd bench: supply current with the LO running
 .include benches/harness.sp
 
 .options num_threads=1
-.save i(vvdd) i(vvddlo)
+.save i(vvdd) i(vvddlo) v(ifp) v(ifn)
 
 .control
 tran 20p 1.4u 1.25u

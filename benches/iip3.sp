@@ -14,7 +14,9 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 
 * Conditions
 * The first run measures the 905 MHz to 5 MHz gain that refers IM3 to the
-* input. The two-tone runs sit 5 dB apart, well below compression.
+* input. The two-tone runs sit 5 dB apart at -40 and -35 dBm per tone,
+* where the IM3 slope is near 3; at -30 dBm the two-tone envelope reaches
+* compression.
 .param code=2 test_on=0 loop_on=0
 .param prf=-40 two_tone=0
 .param amp1={sqrt(2 * 1e-3 * pwr(10, prf / 10) * 100)} f1={two_tone ? 910e6 : 905e6}
@@ -29,11 +31,11 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 tran 10p 1.6u 1.15u
 write iip3_gain.raw
 alterparam two_tone=1
-alterparam prf=-35
+alterparam prf=-40
 reset
 tran 10p 1.6u 1.15u
 write iip3_low.raw
-alterparam prf=-30
+alterparam prf=-35
 reset
 tran 10p 1.6u 1.15u
 write iip3_high.raw

@@ -37,8 +37,16 @@ FINAL_WINDOW = 200e-9
 SWING_LOW = 0.1
 SWING_HIGH = 0.9
 
-SWITCHES = ("xm1", "xm2", "xm3", "xm4")
-SWITCH_GATES = {"xm1": "xdut.lbp", "xm2": "xdut.lbn", "xm3": "xdut.lbn", "xm4": "xdut.lbp"}
+# Quad switches: replica, drain, gate and source nets
+SWITCHES = (
+    ("xrep1", "ifp", "xdut.lbp", "xdut.xcore.xp"),
+    ("xrep2", "ifn", "xdut.lbn", "xdut.xcore.xp"),
+    ("xrep3", "ifp", "xdut.lbn", "xdut.xcore.xn"),
+    ("xrep4", "ifn", "xdut.lbp", "xdut.xcore.xn"),
+)
+
+# Common-mode drift, means over 45 LO periods at each end of a window
+DRIFT_SPAN = 45 / F_LO
 
 
 def show(name, value):
@@ -61,6 +69,13 @@ def differential(plot, positive, negative):
     return rawfile.vector(plot, positive) - rawfile.vector(plot, negative)
 
 
+def common_mode_drift(plot, start, stop):
+    """Print how far the IF common mode moves across [start, stop], in mV."""
+    time = rawfile.vector(plot, "time")
+    common = (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
+    show("cm_drift_mv", signals.drift(time, common, start, stop, DRIFT_SPAN) * 1e3)
+
+
 def conversion(plot, frequency_in=F_RF, frequency_out=F_IF):
     """Gain in dB of one run: IF tone at the pins over RF tone at the pins."""
     time, start, stop = window(plot)
@@ -76,18 +91,19 @@ def conversion(plot, frequency_in=F_RF, frequency_out=F_IF):
 def gain(folder):
     plot = transient(folder, "gain.raw")[0]
     show("gain_db", conversion(plot))
-
     time, start, stop = window(plot)
+    common_mode_drift(plot, start, stop)
+
+    # Margin beyond saturation, vds less the replica's vdsat, while the gate is high
     inside = (time >= start) & (time <= stop)
     margins = []
-    for switch in SWITCHES:
-        device = f"@m.xdut.xcore.{switch}.msky130_fd_pr__nfet_01v8"
-        vds = rawfile.vector(plot, f"{device}[vds]")
-        vdsat = rawfile.vector(plot, f"{device}[vdsat]")
-        gate = rawfile.vector(plot, SWITCH_GATES[switch])
-        conducting = inside & (gate > 0.9 * gate[inside].max())
+    for replica, drain, gate, source in SWITCHES:
+        vds = rawfile.vector(plot, drain) - rawfile.vector(plot, source)
+        vdsat = rawfile.vector(plot, f"@m.{replica}.msky130_fd_pr__nfet_01v8[vdsat]")
+        gate_voltage = rawfile.vector(plot, gate)
+        conducting = inside & (gate_voltage > 0.9 * gate_voltage[inside].max())
         if not conducting.any():
-            raise ValueError(f"switch {switch} never conducts in the window")
+            raise ValueError(f"the switch gated by {gate} never conducts in the window")
         margins.append(np.min(vds[conducting] - vdsat[conducting]))
     show("switch_margin_v", signals.worst(margins, "min"))
 
@@ -95,8 +111,10 @@ def gain(folder):
 def step(folder):
     gains = {}
     for code in (2, 1, 0):
-        gains[code] = conversion(transient(folder, f"step{code}.raw")[0])
+        plot = transient(folder, f"step{code}.raw")[0]
+        gains[code] = conversion(plot)
         show(f"gain_code{code}_db", gains[code])
+        common_mode_drift(plot, *window(plot)[1:])
     show("step_db", gains[2] - gains[1])
     show("step_db", gains[1] - gains[0])
 
@@ -104,6 +122,7 @@ def step(folder):
 def iip3(folder):
     reference = transient(folder, "iip3_gain.raw")[0]
     gain_ratio = 10 ** (conversion(reference) / 20)
+    common_mode_drift(reference, *window(reference)[1:])
 
     powers = []
     for level in ("low", "high"):
@@ -115,6 +134,7 @@ def iip3(folder):
         p_im3 = signals.peak_to_dbm(abs(im3_out) / gain_ratio)
         powers.append((p_tone, p_im3))
         show(f"iip3_{level}_dbm", signals.iip3_dbm(p_tone, p_im3))
+        common_mode_drift(plot, start, stop)
 
     (p1, im1), (p2, im2) = powers
     show("im3_slope", signals.im3_slope(p1, im1, p2, im2))
@@ -126,6 +146,7 @@ def offset(folder):
     time, start, stop = window(plot, 100e-9)
     mean = signals.mean_over(time, differential(plot, "ifp", "ifn"), start, stop)
     show("offset_mv", abs(mean) * 1e3)
+    common_mode_drift(plot, start, stop)
 
 
 def idd(folder):
@@ -133,6 +154,7 @@ def idd(folder):
     time, start, stop = window(plot, 120e-9)
     total = -(rawfile.vector(plot, "i(vvdd)") + rawfile.vector(plot, "i(vvddlo)"))
     show("idd_ma", signals.mean_over(time, total, start, stop) * 1e3)
+    common_mode_drift(plot, start, stop)
 
 
 def startup(folder):
@@ -148,6 +170,7 @@ def startup(folder):
     show("bias_settle_us", settled[0] * 1e6)
     show("common_mode_settle_us", settled[1] * 1e6)
     show("startup_us", signals.worst(settled, "max") * 1e6)
+    common_mode_drift(plot, time[-1] - FINAL_WINDOW, time[-1])
 
     final = float(np.mean(supply[time >= time[-1] - FINAL_WINDOW]))
     phases = [signals.swing_start(time, rawfile.vector(plot, phase), crossing,

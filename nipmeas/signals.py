@@ -202,6 +202,21 @@ def mean_over(time, values, start, stop):
     return float(area / (stop - start))
 
 
+def drift(time, values, start, stop, span):
+    """Return how far values move across [start, stop].
+
+    The result is the mean over the last span of the window less the mean
+    over its first span, so a rise is positive. A span of a whole number of
+    LO periods removes the LO ripple from both means.
+    """
+    if not span > 0:
+        raise ValueError(f"span must be positive, not {span}")
+    if 2 * span > stop - start:
+        raise ValueError(f"two spans of {span:.6g} s do not fit in the window "
+                         f"from {start:.6g} s to {stop:.6g} s")
+    return mean_over(time, values, stop - span, stop) - mean_over(time, values, start, start + span)
+
+
 def worst(values, sense):
     """Return the worst of several figures.
 

@@ -107,3 +107,21 @@ def test_mean_over_window():
     assert signals.mean_over(time, values, 0.4e-6, 1.2e-6) == pytest.approx(0.25, abs=1e-4)
     with pytest.raises(ValueError):
         signals.mean_over(time, values, 1.0e-6, 3.0e-6)
+
+
+def test_drift_of_a_ramp_with_ripple():
+    time = uneven_time(0.0, 410e-9, 2e-12, 8e-12)
+    values = 1.4 + 2e3 * time + 0.05 * np.sin(2 * np.pi * time / LO_PERIOD)
+    span = 45 * LO_PERIOD
+    moved = signals.drift(time, values, 0.0, 400e-9, span)
+    assert moved == pytest.approx(2e3 * (400e-9 - span), rel=2e-3)
+    falling = signals.drift(time, 2.8 - values, 0.0, 400e-9, span)
+    assert falling == pytest.approx(-moved, rel=1e-9)
+
+
+def test_drift_rejects_a_window_too_short():
+    time = uneven_time(0.0, 400e-9, 2e-12, 8e-12)
+    with pytest.raises(ValueError):
+        signals.drift(time, np.ones_like(time), 0.0, 80e-9, 50e-9)
+    with pytest.raises(ValueError):
+        signals.drift(time, np.ones_like(time), 300e-9, 500e-9, 50e-9)
