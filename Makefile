@@ -32,5 +32,10 @@ check: test signoff
 gmid:
 	$(PYTHON) gmid/gmid.py
 
+# Crossings outside CI, two runs at a time (build/crossings/)
+.PHONY: crossings
+crossings:
+	TMPDIR=/tmp $(PYTHON) benches/crossings.py build/crossings
+
 clean:
 	rm -rf build
