@@ -173,6 +173,8 @@ def gain_drift(figures, folder):
     return (drift, drift)
 
 
+# Gain is read after the circuit settles, so the IF common mode may drift by
+# no more than the start-up definition's 1% across the gain window.
 LOCKED = "locked row"
 PLAN = "plan budget"
 REQUIREMENTS = [
@@ -189,7 +191,7 @@ REQUIREMENTS = [
     Requirement("nip_gm (CMFB)", "cmfb", "unity_gain_mhz", "MHz", PLAN, least=4),
     Requirement("nip_core, nip_quad", "gain", "gain_db", "dB", LOCKED, least=20),
     Requirement("nip_core, nip_quad", "gain", "switch_margin_v", "V", PLAN, least=0, strict=True),
-    Requirement("nip_core, nip_quad", "gain", "IF common-mode drift", "%", "settled window",
+    Requirement("nip_core, nip_quad", "gain", "IF common-mode drift", "%", "gain definition",
                 least=-1, most=1, read=gain_drift),
     Requirement("nip_det", "trip", "trip_db", "dB", LOCKED, least=-3, most=3),
 ]
