@@ -23,12 +23,7 @@ import subprocess
 import sys
 import time
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from nipmeas import rawfile, signals  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 CROSSINGS = ("ss_low_rc", "ff_low_v_hot", "ss_high_v_cold", "ff_high_rc")
@@ -45,9 +40,6 @@ BENCHES = {
     "lobuf_block": [],
     "bias_block":  [],
 }
-
-# Gain window
-GAIN_WINDOW = 400e-9
 
 _SUMMARY_ITEM = re.compile(
     r"^([A-Za-z_][\w.]*)=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -90,29 +82,6 @@ def netlist_note(text):
         if line.startswith("Not a sign-off. "):
             return line[len("Not a sign-off. "):].split(";")[0]
     raise RunError("no note of the simulated netlists")
-
-
-def common_mode_drift_pct(raw_path, window=GAIN_WINDOW):
-    """Return the IF common mode's drift across a bench's last window, in percent.
-
-    The drift is the mean of (ifp + ifn) / 2 over the window's second half
-    less its mean over the first half, as a share of the window's mean.
-    """
-    plots = [plot for plot in rawfile.read(raw_path) if plot.name.lower().startswith("transient")]
-    if not plots:
-        raise rawfile.RawFileError(f"{raw_path}: no transient plot")
-    plot = plots[0]
-    moment = np.real(rawfile.vector(plot, "time"))
-    common = np.real(rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
-    stop = moment[-1]
-    start = stop - window
-    middle = start + window / 2
-    first = signals.mean_over(moment, common, start, middle)
-    second = signals.mean_over(moment, common, middle, stop)
-    whole = signals.mean_over(moment, common, start, stop)
-    if whole <= 0:
-        raise ValueError(f"{raw_path}: IF common mode of {whole:g} V")
-    return (second - first) / whole * 100
 
 
 # ---------------------------------------------------------------------------
@@ -165,16 +134,9 @@ def ratio(numerator, denominator):
     return read
 
 
-def gain_drift(figures, folder):
-    raws = sorted(folder.glob("spec/gain/*/gain.raw"))
-    if len(raws) != 1:
-        raise RunError(f"{folder}: {len(raws)} gain.raw files, not 1")
-    drift = common_mode_drift_pct(raws[0])
-    return (drift, drift)
-
-
 # Gain is read after the circuit settles, so the IF common mode may drift by
-# no more than the start-up definition's 1% across the gain window.
+# no more than the start-up definition's 1% across the gain window: 12 mV of
+# the lowest common mode, vdd - 0.4 V at 1.62 V.
 LOCKED = "locked row"
 PLAN = "plan budget"
 REQUIREMENTS = [
@@ -191,8 +153,8 @@ REQUIREMENTS = [
     Requirement("nip_gm (CMFB)", "cmfb", "unity_gain_mhz", "MHz", PLAN, least=4),
     Requirement("nip_core, nip_quad", "gain", "gain_db", "dB", LOCKED, least=20),
     Requirement("nip_core, nip_quad", "gain", "switch_margin_v", "V", PLAN, least=0, strict=True),
-    Requirement("nip_core, nip_quad", "gain", "IF common-mode drift", "%", "gain definition",
-                least=-1, most=1, read=gain_drift),
+    Requirement("nip_core, nip_quad", "gain", "cm_drift_mv", "mV", "gain definition",
+                least=-12, most=12),
     Requirement("nip_det", "trip", "trip_db", "dB", LOCKED, least=-3, most=3),
 ]
 UNBENCHED = [("nip_atten", "no bench of its own yet")]
@@ -252,7 +214,7 @@ def tabulate(results, out):
                 continue
             try:
                 value = requirement.read(figures, out / "runs" / f"{requirement.bench}.{corner}")
-            except (RunError, ValueError, rawfile.RawFileError) as failure:
+            except RunError as failure:
                 print(f"ERROR {requirement.bench} at {corner}: {failure}", file=sys.stderr)
                 cells.append("unread")
                 unread += 1

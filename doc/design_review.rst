@@ -86,6 +86,52 @@ column says whether the covering test exists in the project now.
      - The loop pin is in the attenuator now. The sequencer, its bench and
        the selftest bench are not built yet and stand in the pending list.
 
+1.1 Review of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut was read block by block and its CI was run on a clean clone.
+The table below keeps the three findings of that review in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 26 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The CMFB amplifier slewed 6.8 pF of PMOS gate network with 6 uA, so
+       every full-circuit bench waited 1.15 to 1.25 us at 10 to 20 ps steps
+       before its window, about three quarters of the CI's CPU time. The
+       loop crossed unity at 3.8 MHz at ss_hot, under the plan's 4 MHz.
+     - serious
+     - CMFB_FIX
+     - cmstep bench (cm_settle_us at every corner), cmfb bench
+       (cmfb_phase_margin row, crossing printed), every full-circuit bench
+       (cm_drift_mv printed), startup bench
+     - R1_STATUS
+   * - R2
+     - Two-tone levels of -35 and -30 dBm per tone gave an IM3 slope of 3.54,
+       because at -30 dBm the two-tone envelope reaches compression.
+     - moderate
+     - The two-tone runs are at -40 and -35 dBm per tone, and the slope is
+       still printed.
+     - iip3 bench (iip3 row, im3_slope printed)
+     - R2_STATUS
+   * - R3
+     - The gain bench read the quad's switch margin through device probes,
+       which an extracted netlist does not have.
+     - moderate
+     - A replica of each switch in the bench sits at that switch's drain,
+       gate and source voltages, copied by controlled sources that load
+       nothing, and the margin is the switch's drain-source voltage less the
+       replica's saturation voltage.
+     - gain bench (switch_margin_v printed), on the extracted core too
+     - R3_STATUS
+
 2 Departures from the plan's budgets
 ------------------------------------
 

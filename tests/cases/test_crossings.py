@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_crossings.py   summary reading and drift of the crossings run
+# test_crossings.py   summary reading and bounds of the crossings run
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
@@ -10,29 +10,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
 
 import crossings  # noqa: E402
 from crossings import Requirement, RunError  # noqa: E402
-from nipmeas.rawfile import RawFileError  # noqa: E402
 
 SUMMARY = """bench_x ss_low_rc: supply_v=1.62, level=-3.0158e-07..1.62, trip_db=0.31385, n=12
 row trip_error, met on the schematic
 Not a sign-off. Schematic of nip_bias, nip_det; runs in build/x/spec
 """
-
-# IF pins: a common mode that ramps by 0.1 V across the last 400 ns, under
-# a 5 MHz differential tone that must not count.
-DRIFT_DECK = """common-mode ramp for the drift reading
-vcm  cm  0   pwl(0 1.0 200n 1.0 600n {end})
-vd   d   0   sin(0 0.05 5meg)
-eifp ifp 0   vol='v(cm) + v(d)'
-eifn ifn 0   vol='v(cm) - v(d)'
-.control
-set num_threads=1
-tran 0.5n 600n 0 0.5n
-write drift.raw v(ifp) v(ifn)
-write nopin.raw v(ifp)
-.endc
-.end
-"""
-
 
 # ---------------------------------------------------------------------------
 # Summary line
@@ -89,27 +71,3 @@ def test_strict_and_plain_bounds():
 def test_missing_figure_fails():
     with pytest.raises(RunError):
         Requirement("b", "x", "gain_db", "dB", "locked", least=20).read({"gain": (21.0, 21.0)}, None)
-
-
-# ---------------------------------------------------------------------------
-# Common-mode drift
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("end, drift", [(1.1, 0.05 / 1.05 * 100), (0.9, -0.05 / 0.95 * 100)])
-def test_drift_of_a_ramp(ngspice, end, drift):
-    raws = ngspice(DRIFT_DECK.replace("{end}", str(end)))
-    assert crossings.common_mode_drift_pct(raws / "drift.raw") == pytest.approx(drift, rel=1e-3)
-
-
-def test_drift_needs_both_pins(ngspice):
-    raws = ngspice(DRIFT_DECK.replace("{end}", "1.1"))
-    with pytest.raises(RawFileError):
-        crossings.common_mode_drift_pct(raws / "nopin.raw")
-
-
-def test_drift_of_a_truncated_file_fails(ngspice, tmp_path):
-    raws = ngspice(DRIFT_DECK.replace("{end}", "1.1"))
-    whole = (raws / "drift.raw").read_bytes()
-    (tmp_path / "cut.raw").write_bytes(whole[:len(whole) // 2])
-    with pytest.raises(RawFileError):
-        crossings.common_mode_drift_pct(tmp_path / "cut.raw")
