@@ -4,40 +4,51 @@
 
 .subckt nip_core vdd vss gnp gnn gpp gpn lbp lbn ifp ifn
 
+* Junction areas and perimeters are those of the drawn core: a strip shared
+* by two fingers counts half to each, an end strip counts whole.
+
 * NMOS transconductors
 * gm/ID 10 at 1.0 mA: ID/W 18.3 uA/um, gm 10 mS. L=0.25 keeps gm/gds at 54
 * (L=0.15 gives 18 and costs the quad a third of the RF current).
 xmnp   xp    gnp   vss   vss   sky130_fd_pr__nfet_01v8 w=55 l=0.25 nf=10
-+ ad=7.975 as=9.57 pd=57.9 ps=69.48                             $ gm/ID 10, 1.0 mA
++ ad=7.975 as=7.975 pd=57.9 ps=57.9                             $ gm/ID 10, 1.0 mA
 xmnn   xn    gnn   vss   vss   sky130_fd_pr__nfet_01v8 w=55 l=0.25 nf=10
-+ ad=7.975 as=9.57 pd=57.9 ps=69.48                             $ gm/ID 10, 1.0 mA
++ ad=7.975 as=7.975 pd=57.9 ps=57.9                             $ gm/ID 10, 1.0 mA
+
+* NMOS row end dummies
+* The row ends on xp drains, so each dummy is an off device on xp.
+xmdn1  xp    vss   vss   vss   sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 nf=1
++ ad=0.7975 as=1.595 pd=5.79 ps=11.58                           $ one finger
+xmdn2  xp    vss   vss   vss   sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 nf=1
++ ad=0.7975 as=1.595 pd=5.79 ps=11.58
 
 * Stacked PMOS transconductors
 * gm/ID 8 at 0.8 mA: ID/W 7.2 uA/um, gm 6.4 mS, gm/gds 36 at L=0.25.
 * They carry 80% of the NMOS current, so only I_REM reaches the quad.
 xmpp   xp    gpp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=110 l=0.25 nf=20
-+ ad=15.95 as=17.54 pd=115.8 ps=127.4                           $ gm/ID 8, 0.8 mA
++ ad=15.95 as=15.95 pd=115.8 ps=115.8                           $ gm/ID 8, 0.8 mA
 xmpn   xn    gpn   vdd   vdd   sky130_fd_pr__pfet_01v8 w=110 l=0.25 nf=20
-+ ad=15.95 as=17.54 pd=115.8 ps=127.4                           $ gm/ID 8, 0.8 mA
++ ad=15.95 as=15.95 pd=115.8 ps=115.8                           $ gm/ID 8, 0.8 mA
+
+* PMOS row end dummies
+* The row ends on xn drains, balancing the NMOS row's dummies on xp.
+xmdp1  xn    vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=1
++ ad=0.7975 as=1.595 pd=5.79 ps=11.58                           $ one finger
+xmdp2  xn    vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=1
++ ad=0.7975 as=1.595 pd=5.79 ps=11.58
 
 * Switching quad
 * I_REM = 0.2 mA per side through one switch at a time: 20 uA/um, gm/ID 11,
 * 1/gm about 450 ohm against 2.7 kohm at the source node, so 86% of the RF
-* current enters the quad. The shared diffusion is the source, to keep the
-* source node's capacitance low at 905 MHz.
+* current enters the quad. Each switch is two 5 um fingers on opposite
+* corners of a cross-quad; xm1 and xm3 own the rows' end drains.
 xm1    ifp   lbp   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=2.9 as=1.45 pd=21.16 ps=10.58                              $ gm/ID 11 at 0.2 mA
++ ad=3.3 as=1.65 pd=21.32 ps=10.66                              $ gm/ID 11 at 0.2 mA
 xm2    ifn   lbn   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=2.9 as=1.45 pd=21.16 ps=10.58
++ ad=1.65 as=1.65 pd=10.66 ps=10.66
 xm3    ifp   lbn   xn    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=2.9 as=1.45 pd=21.16 ps=10.58
++ ad=3.3 as=1.65 pd=21.32 ps=10.66
 xm4    ifn   lbp   xn    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=2.9 as=1.45 pd=21.16 ps=10.58
-
-* Wire load estimates
-cwxp   xp    vss   15f                                           $ source node strap
-cwxn   xn    vss   15f
-cwlbp  lbp   vss   10f                                           $ LO straps across the quad
-cwlbn  lbn   vss   10f
++ ad=1.65 as=1.65 pd=10.66 ps=10.66
 
 .ends nip_core
