@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test check signoff gmid clean
+.PHONY: all demo test check signoff gmid layout layout-png clean
 
 all: check
 
@@ -31,6 +31,16 @@ check: test signoff
 # gm/ID tables and plot (generated, committed)
 gmid:
 	$(PYTHON) gmid/gmid.py
+
+# Drawn core (gdstk); the GDS stays in build/
+layout:
+	$(PYTHON) layout/core.py build/gds/nip_core.gds
+
+# Layout plot (committed), through KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/nip_core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
