@@ -310,7 +310,6 @@ def draw():
             rows.setdefault(net, []).append((y0, y1))
 
     # LO buses of the quad, each net's two buses joined on its own side
-    lo = {}
     for net, x_strap in (("lbp", -5.6), ("lbn", 5.6)):
         spans = []
         for row in (quad1, quad2):
@@ -320,9 +319,9 @@ def draw():
             via1_stack(x_strap - 0.35, low, x_strap + 0.35, high)
             spans.append((low, high))
         strap(x_strap, 0.6, min(s[0] for s in spans), max(s[1] for s in spans), spans)
-        lo[net] = (x_strap, spans)
 
-    # Source nodes and IF outputs in metal 3
+    # Source nodes and IF outputs in metal 3; both IF straps span the ifp
+    # bands so that the two outputs carry equal wire
     xp_stops = [(3.95, 5.35), (25.82, 27.22)] + rows["xp"]
     xn_stops = [(2.05, 3.45), (23.92, 25.32)] + rows["xn"]
     for x in (-2.4, 2.4):
