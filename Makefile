@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo test check signoff gmid clean
+.PHONY: all demo test check signoff gmid layout layout-png crossings clean
 
 all: check
 
@@ -18,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -p no:cacheprovider tests/cases
 
 # Sign-off of every configuration
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -32,8 +32,17 @@ check: test signoff
 gmid:
 	$(PYTHON) gmid/gmid.py
 
+# Drawn core (gdstk); the GDS stays in build/
+layout:
+	$(PYTHON) layout/core.py build/gds/nip_core.gds
+
+# Layout plot (committed), through KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/nip_core.gds doc/core_layout.png
+
 # Crossings outside CI, two runs at a time (build/crossings/)
-.PHONY: crossings
 crossings:
 	TMPDIR=/tmp $(PYTHON) benches/crossings.py build/crossings
 
