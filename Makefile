@@ -4,17 +4,27 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
+
+# The benches' post steps and the layout script run on the environment's Python.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all demo test check signoff gmid layout layout-png crossings clean
 
 all: check
 
+# Python environment
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q numpy pytest gdstk
+	touch $@
+
 # Demo
-demo:
+demo: layout
 	signoff sim signoff/nipreuse.toml gain --corner tt | grep -E '^gain tt|gain_db'
 
 # Measurement code
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -p no:cacheprovider tests/cases
 
 # Sign-off of every configuration
@@ -33,7 +43,7 @@ gmid:
 	$(PYTHON) gmid/gmid.py
 
 # Drawn core (gdstk); the GDS stays in build/
-layout:
+layout: $(VENV)/installed
 	$(PYTHON) layout/core.py build/gds/nip_core.gds
 
 # Layout plot (committed), through KLayout's Python module
@@ -43,7 +53,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/nip_core.gds doc/core_layout.png
 
 # Crossings outside CI, two runs at a time (build/crossings/)
-crossings:
+crossings: layout
 	TMPDIR=/tmp $(PYTHON) benches/crossings.py build/crossings
 
 clean:
