@@ -22,8 +22,8 @@ xnbp      pcasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8  w=0.5   l=8  
 
 * start-up
 * The pull-up is gated by ctat, which the resistor holds at 0 V while the core is off.
-xpup1     pullup   ctat     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20   nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; longest bin, 25 nA at tt once started
-xpup2     kick     ctat     pullup   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20   nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; halves the pull-up again
+xpup1     pullup   ctat     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=4    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; starts the core within 0.1 us of a 100 ns ramp
+xpup2     kick     ctat     pullup   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=4    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; in series, so xnsense still holds kick under 30 mV
 xnsense   kick     ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drops kick once ctat passes 0.55 V
 xnkick    pgate    kick     vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pulls pgate down while kick is high
 
