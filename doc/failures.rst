@@ -114,17 +114,16 @@ on the schematic.
    about 30 ns.
 
 2.10 Late start after a fast supply ramp
-   After the 100 ns ramp of the full-circuit benches the core started only
-   0.2 to 0.3 us after the ramp's end, and ibcm was within 2% of its final
-   value 0.30 to 0.40 us after it (tt to ss_cold), which alone spent the
-   IF common mode's settling budget. The pull-up of 0.42/20 um devices in
-   series charged the kick node, which the ramp's end had pulled to
-   -0.4 V, with a few tens of nA. The two pull-up devices are now
-   0.42/4 um. The core starts within 0.1 us of the ramp's end and ibcm is
-   within 2% 0.11 to 0.20 us after it, while xnsense still holds the kick
-   node under 30 mV at every corner, and the bias block bench gives the
-   same output currents to four digits at all five corners (scratch
-   transients of the bias block alone, and the bias block bench).
+   After the 100 ns ramp of the full-circuit benches the bias core carried
+   no current until 0.15 to 0.2 us after the ramp's end, and at tt ibcm
+   was within 2% of its final value only 0.24 us after it, which alone
+   spent most of the IF common mode's settling budget. The pull-up of
+   0.42/20 um devices in series charged the kick node, which the ramp's end
+   had pulled to -0.4 V, with a few tens of nA. The two pull-up devices are
+   now 0.42/4 um, and at tt ibcm is within 2% 0.13 us after the ramp's end
+   (scratch transients of the bias block alone). xnsense still holds the
+   kick node under 30 mV at every corner, and the bias block bench gives
+   the same output currents to four digits at all five corners.
 
 3 LO buffer
 -----------
