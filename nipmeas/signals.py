@@ -144,6 +144,45 @@ def settling_time(time, values, start, tolerance, final=None, final_window=None)
     return settled - start
 
 
+def step_recovery(time, values, start, final, tolerance):
+    """Return (peak, settling time, overshoot) of the recovery from a step.
+
+    A disturbance steps at start, and values then return to final. The
+    deviation is values - final from start on. The peak is the deviation
+    of largest magnitude, with its sign. The settling time is the time after
+    start from which the deviation stays within tolerance * |peak|, as in
+    settling_time. The overshoot is the largest deviation of the opposite
+    sign after the peak, as a fraction of |peak|, and 0 when there is none.
+    """
+    time, values = _trace(time, values)
+    _inside(time, start, time[-1])
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance must be between 0 and 1, not {tolerance}")
+    if not math.isfinite(final):
+        raise ValueError(f"final value must be finite, not {final}")
+
+    after = time >= start
+    deviation = values[after] - final
+    index = int(np.argmax(np.abs(deviation)))
+    peak = float(deviation[index])
+    if peak == 0:
+        raise ValueError("values never leave their final value after the step")
+
+    band = tolerance * abs(peak)
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    last = outside[-1]
+    if last == deviation.size - 1:
+        raise ValueError(f"values never settle within {tolerance:g} of the peak {peak:.6g}")
+    times = time[after]
+    edge = final + math.copysign(band, deviation[last])
+    fraction = (edge - values[after][last]) / (values[after][last + 1] - values[after][last])
+    settled = times[last] + fraction * (times[last + 1] - times[last]) - start
+
+    opposite = -math.copysign(1.0, peak) * deviation[index:]
+    overshoot = max(float(np.max(opposite)), 0.0) / abs(peak)
+    return peak, settled, overshoot
+
+
 def swing_start(time, values, start, low, high, period):
     """Return the time after start from which every period swings rail to rail.
 
