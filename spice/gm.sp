@@ -62,32 +62,64 @@ xmcm   vrs   ibcm  vss   vss   sky130_fd_pr__nfet_01v8 w=1.68 l=1
 + ad=0.487 as=0.487 pd=3.94 ps=3.94                             $ I_CM = 8 uA, 0.356 V across R1 || R2 = 44k
 
 * CMFB amplifier
-* Current-mirror OTA. The PMOS gates need 0.35 V at ss_cold and 1.03 V at
-* ff_hot, which only a mirrored output stage reaches. The 6.3 pF of PMOS
-* gate network is the dominant pole. The pair runs at gm/ID 7.5 so that
-* 6 uA of output current (0.9 V/us) comes with only 22 uS: the loop
-* crosses near 5 MHz, below the 21 MHz IF pole, and still slews faster
-* than the supply ramp.
-xmtd   ibota ibota vss   vss   sky130_fd_pr__nfet_01v8 w=2.1 l=1
+* Current-mirror OTA with slew boost. The PMOS gates need 0.35 V at ss_cold
+* and 1.03 V at ff_hot, which only a mirrored output stage reaches, and the
+* 6.9 pF of gate network is the dominant pole. After power-up the IF sits at
+* vdd, so the error is clamped at the 0.4 V drop and a linear stage delivers
+* only Gm x 0.36 V. Two rectifiers add output current only when one side of
+* the pair carries three times the other, which a settled loop never sees.
+* Keep the boost below about 5x the linear output current: with the 7 ns IF
+* pole in the loop a stronger boost slams through the 25 mV window of gate
+* voltage in which the IF responds, and the loop limit-cycles.
+xmtd   ibota      ibota      vss        vss  sky130_fd_pr__nfet_01v8 w=2.1 l=1
 + ad=0.609 as=0.609 pd=4.78 ps=4.78                             $ 10 uA from ibota, gm/ID 10
-xmt    tail  ibota vss   vss   sky130_fd_pr__nfet_01v8 w=1.68 l=1
+xmt    tail       ibota      vss        vss  sky130_fd_pr__nfet_01v8 w=1.68 l=1
 + ad=0.487 as=0.487 pd=3.94 ps=3.94                             $ tail 8 uA
-xmo1   o1    vrs   tail  vss   sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58                             $ gm/ID 7.5 at 4 uA
-xmo2   o2    cms   tail  vss   sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58                             $ gm/ID 7.5 at 4 uA
-xmo3   o1    o1    vdd   vdd   sky130_fd_pr__pfet_01v8 w=7.4 l=0.5
+xmo1   refload    vrs        tail       vss  sky130_fd_pr__nfet_01v8 w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ gm/ID 14 at 4 uA, steers the whole tail at 0.36 V
+xmo2   senseload  cms        tail       vss  sky130_fd_pr__nfet_01v8 w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ gm/ID 14 at 4 uA
+xmo3   refload    refload    vdd        vdd  sky130_fd_pr__pfet_01v8 w=7.4 l=0.5
 + ad=2.146 as=2.146 pd=15.38 ps=15.38                           $ gm/ID 15 diode load
-xmo4   o2    o2    vdd   vdd   sky130_fd_pr__pfet_01v8 w=7.4 l=0.5
+xmo4   senseload  senseload  vdd        vdd  sky130_fd_pr__pfet_01v8 w=7.4 l=0.5
 + ad=2.146 as=2.146 pd=15.38 ps=15.38                           $ gm/ID 15 diode load
-xmo5   o3    o1    vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.55 l=0.5
-+ ad=1.61 as=1.61 pd=11.68 ps=11.68                             $ mirror of 3/4
-xmo6   cmo   o2    vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.55 l=0.5
-+ ad=1.61 as=1.61 pd=11.68 ps=11.68                             $ mirror of 3/4, sources the output
-xmo7   o3    o3    vss   vss   sky130_fd_pr__nfet_01v8 w=1.8 l=1
-+ ad=0.522 as=0.522 pd=4.18 ps=4.18                             $ gm/ID 15 at 3 uA
-xmo8   cmo   o3    vss   vss   sky130_fd_pr__nfet_01v8 w=1.8 l=1
-+ ad=0.522 as=0.522 pd=4.18 ps=4.18                             $ sinks the output
+xmo5   sinkgate   refload    vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5
++ ad=0.914 as=0.914 pd=6.88 ps=6.88                             $ mirror of 0.425, crossing 4.8 MHz at ss_hot
+xmo6   cmo        senseload  vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.15 l=0.5
++ ad=0.914 as=0.914 pd=6.88 ps=6.88                             $ mirror of 0.425, sources the output
+xmo7   sinkgate   sinkgate   vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ gm/ID 15 at 1.7 uA
+xmo8   cmo        sinkgate   vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ sinks the output
+
+* Source boost, I_sense/2 - 1.5 I_ref when positive
+xmu1   upexcess   senseload  vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.7 l=0.5
++ ad=1.073 as=1.073 pd=7.98 ps=7.98                             $ half of the sense current
+xmu2   upexcess   sinkgate   vss        vss  sky130_fd_pr__nfet_01v8 w=3.78 l=1
++ ad=1.096 as=1.096 pd=8.14 ps=8.14                             $ 1.5 x the reference current, in triode when idle
+xmu3   upexcess   upexcess   vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ takes the excess, 4 uA at most
+xmu4   upgate     upexcess   vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ copy of the excess
+xmu5   upgate     upgate     vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.7 l=0.5
++ ad=1.073 as=1.073 pd=7.98 ps=7.98                             $ gm/ID 13 at 4 uA
+xmu6   cmo        upgate     vdd        vdd  sky130_fd_pr__pfet_01v8 w=14.8 l=0.5
++ ad=4.292 as=4.292 pd=30.18 ps=30.18                           $ x4, up to 16 uA into the gates
+
+* Sink boost, I_ref/2 - 1.5 I_sense when positive
+xmd1   sensecopy  senseload  vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.7 l=0.5
++ ad=1.073 as=1.073 pd=7.98 ps=7.98                             $ half of the sense current
+xmd2   sensecopy  sensecopy  vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ gm/ID 14 at 2 uA
+xmd3   downexcess refload    vdd        vdd  sky130_fd_pr__pfet_01v8 w=3.7 l=0.5
++ ad=1.073 as=1.073 pd=7.98 ps=7.98                             $ half of the reference current
+xmd4   downexcess sensecopy  vss        vss  sky130_fd_pr__nfet_01v8 w=3.21 l=1
++ ad=0.931 as=0.931 pd=7 ps=7                                   $ 1.5 x the sense current, in triode when idle
+xmd5   downexcess downexcess vss        vss  sky130_fd_pr__nfet_01v8 w=1.07 l=1
++ ad=0.31 as=0.31 pd=2.72 ps=2.72                               $ takes the excess, 4 uA at most
+xmd6   cmo        downexcess vss        vss  sky130_fd_pr__nfet_01v8 w=3.21 l=1
++ ad=0.931 as=0.931 pd=7 ps=7                                   $ x3, up to 12 uA out of the gates
+
 xcdom  cmo   vdd         sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, holds the gates to vdd at high frequency
 
 * Wire load estimates
