@@ -37,6 +37,12 @@ FINAL_WINDOW = 200e-9
 SWING_LOW = 0.1
 SWING_HIGH = 0.9
 
+# Common-mode step
+STEP_LEVEL = 0.5
+BEFORE_STEP = 50e-9
+AFTER_STEP = 100e-9
+STEP_TOLERANCE = 0.1
+
 SWITCHES = ("xm1", "xm2", "xm3", "xm4")
 SWITCH_GATES = {"xm1": "xdut.lbp", "xm2": "xdut.lbn", "xm3": "xdut.lbn", "xm4": "xdut.lbp"}
 
@@ -176,6 +182,57 @@ def cmfb(folder):
     show("phase_margin_deg", signals.worst(margins, "min"))
 
 
+def cmstep(folder):
+    """IF common mode after power-up and after a common-mode step.
+
+    The common mode is (v(ifp) + v(ifn)) / 2. cm_settle_us is the time from
+    the end of the supply ramp (the first sample at the final supply) until
+    the common mode is within 1% of its final value and stays there up to
+    the step. Its final value is the mean over the 50 ns (45 LO periods)
+    before the step. bias_settle_us is the same figure for the voltage
+    across the beta multiplier's resistor. A trace still outside its band
+    inside that window, or a common mode that differs by more than 1% from
+    its mean over the last 100 ns of the record, has not settled before the
+    step, and the script ends with an error.
+
+    The step is the instant the bench's step control crosses half its
+    height, and the final value after it is the mean over the last 100 ns.
+    step_peak_mv is the largest excursion of the common mode from that
+    value, step_settle_us the time from the step until the excursion stays
+    within 10% of the peak, and step_overshoot_pct the largest excursion of
+    the opposite sign after the peak, in percent of the peak.
+    """
+    plot = transient(folder, "cmstep.raw")[0]
+    time = rawfile.vector(plot, "time")
+    supply = rawfile.vector(plot, "vdd")
+    if not supply[-1] > 0:
+        raise ValueError("the supply ends at or below 0 V")
+    ramp_end = time[np.flatnonzero(supply >= supply[-1] * (1 - 1e-6))[0]]
+    step_time = signals.crossing(time, rawfile.vector(plot, "stepctl"), STEP_LEVEL)
+    if not ramp_end + BEFORE_STEP < step_time < time[-1] - AFTER_STEP:
+        raise ValueError(f"the step at {step_time:.6g} s leaves no settled window on either side")
+
+    common = (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
+    end = signals.mean_over(time, common, time[-1] - AFTER_STEP, time[-1])
+    start = signals.mean_over(time, common, step_time - BEFORE_STEP, step_time)
+    if abs(start - end) > SETTLE_TOLERANCE * abs(end):
+        raise ValueError(f"the common mode is {start:.4g} V before the step and {end:.4g} V at the end, "
+                         "so it had not settled before the step")
+
+    before = time <= step_time
+    for name, trace in (("cm_settle_us", common), ("bias_settle_us", rawfile.vector(plot, "xdut.xbias.rtop"))):
+        final = signals.mean_over(time, trace, step_time - BEFORE_STEP, step_time)
+        settled = signals.settling_time(time[before], trace[before], ramp_end, SETTLE_TOLERANCE, final=final)
+        if ramp_end + settled > step_time - BEFORE_STEP:
+            raise ValueError(f"{name} is still moving in the window before the step")
+        show(name, settled * 1e6)
+
+    peak, settled, overshoot = signals.step_recovery(time, common, step_time, end, STEP_TOLERANCE)
+    show("step_peak_mv", peak * 1e3)
+    show("step_settle_us", settled * 1e6)
+    show("step_overshoot_pct", overshoot * 100)
+
+
 BENCHES = {
     "gain": gain,
     "step": step,
@@ -184,6 +241,7 @@ BENCHES = {
     "idd": idd,
     "startup": startup,
     "cmfb": cmfb,
+    "cmstep": cmstep,
 }
 
 
