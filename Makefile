@@ -28,10 +28,16 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -p no:cacheprovider tests/cases
 
 # Sign-off of every configuration
+# The configurations run side by side, each into its own log, which is
+# printed whole once both have ended.
 signoff: layout
-	@status=0; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "--- signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

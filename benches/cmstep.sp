@@ -16,7 +16,7 @@ nipreuse cmstep bench: IF common-mode settling after power-up and after a step
 .param code=2 test_on=0 loop_on=0
 .param amp1=0 f1=905e6 amp2=0 f2=910e6
 .param v0=0 tramp=100n
-.param tstep=850n istep=30u
+.param tstep=700n istep=30u
 .include benches/harness.sp
 
 * Common-mode step
@@ -33,8 +33,11 @@ gstepn 0     ifn   stepctl 0 {istep}
 .options num_threads=1
 .save v(vdd) v(ifp) v(ifn) v(stepctl) v(xdut.xbias.rtop)
 
+* Time step
+* The figure is a mean, so a 50 ps step limit is enough and the truncation
+* error control still resolves the LO edges.
 .control
-tran 20p 1.2u
+tran 50p 1u
 write cmstep.raw
 .endc
 

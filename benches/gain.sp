@@ -40,7 +40,7 @@ xrep4    copy_ifn copy_lbp copy_xn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad
 + @m.xrep3.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep4.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-tran 20p 1.6u 1.15u
+tran 20p 0.95u 0.5u
 write gain.raw
 .endc
 

@@ -7,8 +7,10 @@
 * rather than from an operating point: at the operating point the
 * AC-coupled LO buffer sits at its trip point, all four switches conduct,
 * and the CMFB then needs over 1 us to slew out of that state at ss_cold.
-* After the ramp the CMFB still slews the PMOS gates for up to 1.1 us
-* (ff_hot), so measurements start at 1.2 us.
+* After the ramp the IF common mode is within 1% of its final value by
+* 0.50 us (0.39 us after the ramp's end at the slow corners, cmstep bench),
+* so measurement windows start at 0.55 us and each bench prints how far
+* the common mode moves across its window.
 
 * Device under test
 xdut   vdd   vddlo 0     rfp   rfn   lop   lon   ifp   ifn   g0    g1    g2

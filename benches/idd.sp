@@ -21,8 +21,11 @@ nipreuse idd bench: supply current with the LO running
 .options num_threads=1
 .save i(vvdd) i(vvddlo) v(ifp) v(ifn)
 
+* Time step
+* The figure is a mean, so a 50 ps step limit is enough and the truncation
+* error control still resolves the LO edges.
 .control
-tran 20p 1.4u 1.25u
+tran 50p 0.67u 0.5u
 write idd.raw
 .endc
 

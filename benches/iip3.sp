@@ -28,16 +28,16 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control
-tran 10p 1.6u 1.15u
+tran 10p 0.95u 0.5u
 write iip3_gain.raw
 alterparam two_tone=1
 alterparam prf=-40
 reset
-tran 10p 1.6u 1.15u
+tran 10p 0.95u 0.5u
 write iip3_low.raw
 alterparam prf=-35
 reset
-tran 10p 1.6u 1.15u
+tran 10p 0.95u 0.5u
 write iip3_high.raw
 .endc
 

@@ -21,8 +21,11 @@ nipreuse offset bench: differential IF offset with the LO running
 .options num_threads=1
 .save v(ifp) v(ifn)
 
+* Time step
+* The figure is a mean, so a 50 ps step limit is enough and the truncation
+* error control still resolves the LO edges.
 .control
-tran 20p 1.4u 1.25u
+tran 50p 0.65u 0.5u
 write offset.raw
 .endc
 

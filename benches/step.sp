@@ -23,15 +23,15 @@ nipreuse step bench: conversion gain at each gain code
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control
-tran 20p 1.6u 1.15u
+tran 20p 0.95u 0.5u
 write step2.raw
 alterparam code=1
 reset
-tran 20p 1.6u 1.15u
+tran 20p 0.95u 0.5u
 write step1.raw
 alterparam code=0
 reset
-tran 20p 1.6u 1.15u
+tran 20p 0.95u 0.5u
 write step0.raw
 .endc
 

@@ -52,13 +52,14 @@ outside CI before the corners count as closed. The table lists them as
 
 ff_high_rc is taken at 85 C. The quad's switch margin and the CMFB's slew
 are both tighter there than at -40 C, and no block was found harder at
--40 C. One run of every bench at ff, 1.98 V, -40 C with high resistors and
-capacitors (ff_high_rc with its temperature overridden) gave a phase margin
-of 71.1 deg against 72.2 deg hot, a duty of 50.7% against 49.7%, and a trip
-point of -0.27 dB against -0.19 dB. The gain there was taken with the
-extended copy of the gain deck of section 5.1, and gave 24.5 dB against
-23.9 dB hot and a switch margin of 0.32 V against 0.26 V. The bias start-up
-was 0 at both ends.
+-40 C. At commit 36f102e, with the first CMFB amplifier, one run of every
+bench at ff, 1.98 V, -40 C with high resistors and capacitors (ff_high_rc
+with its temperature overridden) gave a phase margin of 71.1 deg against
+72.2 deg hot, a duty of 50.7% against 49.7%, and a trip point of -0.27 dB
+against -0.19 dB. A copy of the gain deck extended to 3.2 us gave 24.5 dB
+there against 23.9 dB hot, and a switch margin of 0.32 V against 0.26 V.
+The bias start-up was 0 at both ends. These -40 C runs were not repeated
+with the present amplifier.
 
 2 Benches
 ---------
@@ -92,8 +93,7 @@ point and budgets) apply where none does.
      - cmfb_phase_margin row, architecture budget
    * - nip_core, nip_quad
      - gain
-     - gain_db >= 20 dB, switch_margin_v > 0 V, IF common-mode drift across
-       the gain window within 1%
+     - gain_db >= 20 dB, switch_margin_v > 0 V, cm_drift_mv within 12 mV
      - conversion_gain row, architecture budget, conversion gain definition
    * - nip_det
      - trip, nominal draw
@@ -105,10 +105,11 @@ point and budgets) apply where none does.
      - listed (section 5.2)
 
 The conversion gain is defined after the bias has settled, so the IF common
-mode must not move across the gain window. The drift is the mean of
-(v(ifp) + v(ifn)) / 2 over the window's second IF period less its mean over
-the first, as a share of the window's mean, and is held to the start-up
-definition's 1%.
+mode must not move across the gain window. The gain bench prints the drift
+(cm_drift_mv, the mean of (v(ifp) + v(ifn)) / 2 over the window's last 45 LO
+periods less its mean over the first 45), and it is held to the start-up
+definition's 1% of the lowest common mode, vdd - 0.4 V at 1.62 V, which is
+12 mV.
 
 3 Run
 -----
@@ -125,16 +126,16 @@ The target runs two simulations at a time and keeps each run's printed
 figures in ``build/crossings/BENCH.CROSSING.log`` and the table in
 ``build/crossings/table.md``. A figure that misses is marked MISS and
 recorded. The target exits non-zero when a run fails, times out, prints no
-figures, or leaves out a figure of the table. The 20 runs take 387 s of wall
-time (781 s of CPU), most of it in the gain and trip benches.
+figures, or leaves out a figure of the table. The 20 runs took 345 s of wall
+time (690 s of run time added over the runs), most of it in the gain and
+trip benches.
 
 4 Figures
 ---------
 
-The figures below come from ``make crossings`` at commit 36f102e. Every
-figure is from the schematic, and none is from an extracted layout. The cmfb
-and gain figures are from the present CMFB amplifier, which is being
-redesigned, and will be run again once it lands.
+The figures below come from ``make crossings`` at commit COMMIT, with the
+slew-boosted CMFB amplifier and the gain window at 0.55 to 0.95 us. Every
+figure is from the schematic, and none is from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ redesigned, and will be run again once it lands.
      - rise_ps
      - <= 80 ps
      - 51.9
-     - 42.7
+     - 42.8
      - 37.4
      - 36.3
    * - nip_lobuf
@@ -192,38 +193,38 @@ redesigned, and will be run again once it lands.
    * - nip_gm (CMFB)
      - phase_margin_deg
      - >= 45 deg
-     - 75.0
-     - 76.5
-     - 70.0
-     - 72.2
+     - 68.0
+     - 70.4
+     - 62.9
+     - 66.5
    * - nip_gm (CMFB)
      - unity_gain_mhz
      - >= 4 MHz
-     - 5.54
-     - 4.82
-     - 4.86
-     - 4.19
+     - 7.29
+     - 6.25
+     - 6.04
+     - 5.01
    * - nip_core, nip_quad
      - gain_db
      - >= 20 dB
-     - 24.30
-     - 22.70
-     - 25.65
-     - 23.64
+     - 24.32
+     - 22.75
+     - 25.69
+     - 23.96
    * - nip_core, nip_quad
      - switch_margin_v
      - > 0 V
-     - 0.357
-     - 0.234
-     - 0.390
-     - 0.255
+     - 0.354
+     - 0.224
+     - 0.381
+     - 0.249
    * - nip_core, nip_quad
-     - IF common-mode drift (%)
-     - within 1%
-     - 0.003
-     - 0.000
-     - 0.036
-     - -3.22, missed
+     - cm_drift_mv
+     - -12 to +12 mV
+     - +0.43
+     - +0.09
+     - +0.38
+     - -0.80
    * - nip_det
      - trip_db
      - -3 to +3 dB
@@ -242,27 +243,20 @@ the overshoot of the buffer's edges at the quad's gates.
 -------------------------
 
 Every block works at every crossing, and every locked row and architecture
-budget in the table holds. One condition of a bench is missed, and one block has no bench.
-No block was mended, so ``spice/bias.sp``, ``spice/lobuf.sp`` and
-``spice/det.sp`` are unchanged.
+budget in the table holds. No block was mended for a crossing, and one
+block has no bench.
 
-5.1 IF common mode still moving in the gain window at ff_high_rc
-   The gain bench starts its record at 1.15 us and its window at 1.2 us,
-   after the CMFB amplifier has slewed the PMOS gates up from their
-   power-up level. At ff_high_rc the IF common mode falls from 1.92 V to
-   1.58 V at about 1.3 us, inside the window, so its drift across the window
-   is -3.2%. The high resistors lower the bias current, which leaves the
-   amplifier 9.6 uA (ibota) against 14.0 uA at ff_hot, while the PMOS gates
-   must rise further, to 1.00 V against 0.94 V. The gates slew at 0.67 V/us
-   against 1.1 V/us at ff_hot. A copy of the gain deck with its record
-   extended to 3.2 us reads 23.88 dB once settled, against 23.64 dB in the
-   window, so the gain row still holds. The miss is the CMFB's slew (design
-   review finding R1) and not the quad. It stays listed for the CMFB
-   amplifier's redesign, whose settling budget must cover ff_high_rc, and the
-   drift row stays in ``make crossings``. Every full-circuit bench that
-   measures from 1.2 us would read the same unsettled circuit at this
-   crossing.
+5.1 IF common mode moving in the gain window at ff_high_rc (mended)
+   The first run of the target, at commit 36f102e, had the gain window at
+   1.2 to 1.6 us and the first CMFB amplifier, which slewed the PMOS gates
+   at 0.67 V/us at ff_high_rc (9.6 uA of amplifier bias against 14.0 uA at
+   ff_hot, and gates that must rise to 1.00 V against 0.94 V). The IF
+   common mode fell from 1.92 V to 1.58 V at about 1.3 us, inside the
+   window, a drift of -3.2%, although the gain row held (23.64 dB). The
+   slew-boosted amplifier (design failures 1.7 to 1.10) settles the common
+   mode before the window at every crossing, and the drift is now -0.80 mV
+   at ff_high_rc.
 
 5.2 Attenuator without a bench
    nip_atten has no bench of its own. The loopback bench will cover it at
-   the crossings once it exists.
+   the crossings once it exists, and the pending list keeps it.

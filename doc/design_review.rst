@@ -108,11 +108,16 @@ The table below keeps the three findings of that review in the same form.
        before its window, about three quarters of the CI's CPU time. The
        loop crossed unity at 3.8 MHz at ss_hot, under the plan's 4 MHz.
      - serious
-     - CMFB_FIX
+     - The amplifier gained two rectified boost paths, which add up to 16 uA
+       of sourcing and 12 uA of sinking only when one side of its input pair
+       carries three times the other, against 3.4 uA from the linear stage.
+       The bias start-up was made faster. Measurement windows start at
+       0.55 us instead of 1.2 us, and every full-circuit bench prints the
+       common mode's drift across its window.
      - cmstep bench (cm_settle_us at every corner), cmfb bench
        (cmfb_phase_margin row, crossing printed), every full-circuit bench
        (cm_drift_mv printed), startup bench
-     - R1_STATUS
+     - R1_RESULT
    * - R2
      - Two-tone levels of -35 and -30 dBm per tone gave an IM3 slope of 3.54,
        because at -30 dBm the two-tone envelope reaches compression.
@@ -120,7 +125,7 @@ The table below keeps the three findings of that review in the same form.
      - The two-tone runs are at -40 and -35 dBm per tone, and the slope is
        still printed.
      - iip3 bench (iip3 row, im3_slope printed)
-     - R2_STATUS
+     - R2_RESULT
    * - R3
      - The gain bench read the quad's switch margin through device probes,
        which an extracted netlist does not have.
@@ -130,7 +135,7 @@ The table below keeps the three findings of that review in the same form.
        nothing, and the margin is the switch's drain-source voltage less the
        replica's saturation voltage.
      - gain bench (switch_margin_v printed), on the extracted core too
-     - R3_STATUS
+     - R3_RESULT
 
 2 Departures from the plan's budgets
 ------------------------------------

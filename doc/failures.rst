@@ -58,6 +58,51 @@ an ideal LO square wave unless a bench is named.
    by reading the netlist before it was simulated. The switch gate is now
    the inverse of g0.
 
+1.7 Linear CMFB output stage capped by the clamped error
+   While the IF sits at vdd after power-up, the amplifier's input error is
+   clamped at 8/9 of the 0.4 V drop, so a linear output stage, degenerated
+   or not, delivers only Gm x 0.36 V. A redesigned linear stage had not
+   settled the IF common mode by 0.8 us at ff_hot or ss_cold. Two rectified
+   boost paths now add output current only when one side of the input pair
+   carries three times the other.
+
+1.8 Adaptive tail not steered
+   Feeding the boost back to the amplifier's tail raised it to 20 uA, but
+   the 0.5 um input pair still carried 4 uA on its reference side and the
+   output reached only 11 uA (1.8 V/us). The pair is now 2 um wide, the
+   output mirror 0.425, and the boost drives the output directly.
+
+1.9 Limit cycle with a strong boost
+   Boost currents of 40 uA, twelve times the linear output current,
+   oscillated with a period of about 40 ns at ff_hot, because the IF
+   responds only within about 25 mV of gate voltage behind a 7 ns IF pole.
+   The boosts are now 16 uA up and 12 uA down, under five times the linear
+   current.
+
+1.10 Common-mode step overshoot of 35 to 53%
+   With the boost starting at a 2.5:1 split in the pair, a 40 uA step at
+   the IF pins reached it. The boost now starts at 3:1, and the 30 uA step
+   of the cmstep bench overshoots by 4 to 5%.
+
+1.11 Post step read a stuck common mode as settled
+   The first cmstep post step gave 0.02 us for the old amplifier at ss_hot,
+   whose IF had not left vdd. It now compares the common mode before the
+   step with the end of the record and fails where they differ by more
+   than 1%.
+
+1.12 IF common mode settles 0.39 us after the ramp at the slow corners
+   The target is 0.3 us after the end of the 100 ns ramp. With the
+   slew-boosted amplifier the common mode settled 0.30 to 0.58 us after
+   it, 0.09 to 0.16 us behind the bias core (cmstep bench, schematic core).
+   The bias start-up was then made faster (failure 2.10), which gives 0.22
+   to 0.39 us (cmstep bench at the five corners, extracted core): the
+   target is met at ff_cold and ff_hot and missed by 0.01 us at tt and
+   0.09 us at ss_hot and ss_cold. A still stronger start-up pull-up
+   (0.42/2 um) leaves the kick node at 0.59 V at ff_cold, which shifts the
+   bias, and a weaker kick device only delays the start. The benches'
+   windows therefore start at 0.55 us, 0.05 us after the slowest corner
+   settles, and the target stays in the pending list.
+
 2 Bias
 ------
 

@@ -71,12 +71,18 @@ Two commands do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the gain bench at the typical corner and prints the conversion gain. |
-| `make check` | The whole test: the measurement code's pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list. |
+| `make demo` | Makes the Python environment (`build/venv`), draws the core, and runs the gain bench at the typical corner on the extracted core, printing the conversion gain. |
+| `make check` | The whole test: the measurement code's pytest cases, the drawn core, then `signoff run` on every configuration in `signoff/` side by side, then the pending list. |
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
-`make gmid` regenerates the gm/ID tables and their plot (`gmid/`), which are
-generated files and committed.
+Other targets are listed in the table below.
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws `nip_core` with `layout/core.py` into `build/gds/nip_core.gds` (never committed). |
+| `make layout-png` | Writes the layout plot `doc/core_layout.png` (generated, committed) through KLayout's Python module (`$PYTHON_EXE`). |
+| `make crossings` | Runs each block's shortest bench at the four crossings outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
+| `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
 
 The project needs these tools on the machine:
 
@@ -85,17 +91,20 @@ The project needs these tools on the machine:
 | `signoff` | The sign-off command. It runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is in `signoff/pending`. |
 | ngspice 45 | Every simulation. |
 | SKY130 (`$PDK_ROOT/sky130A`) | Device models. |
-| Python 3 with numpy and pytest | The measurement code and its tests; `.ci/run` installs them into `build/venv`. |
+| Python 3 with numpy, pytest and gdstk | The measurement code, its tests and the layout script; `make` installs them into `build/venv`. |
+| Magic, Netgen and KLayout | DRC, LVS and extraction of the drawn core, run by `signoff`; KLayout's Python module also draws the layout plot. |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top `nipreuse.sp` |
+| `layout/` | The gdstk script that draws `nip_core`, and the script of its plot |
 | `benches/` | One ngspice deck a bench, the shared harness, and `post.py`, which computes figures from the raw files |
 | `benches/blocks/` | Block testbenches of the bias and the LO buffer |
 | `nipmeas/` | Measurement code: raw-file reader and figure functions |
 | `gmid/` | gm/ID sweep script, its tables and plot |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/cases/` | pytest cases of the measurement code |
-| `doc/` | Design failures and the design review's findings |
+| `signoff/` | Sign-off configurations (`nipreuse.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
+| `tests/cases/` | pytest cases of the measurement code and of the crossings script |
+| `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
+| `doc/` | Design failures, the design review's findings, the crossings record and the layout plot |
