@@ -133,7 +133,7 @@ trip benches.
 4 Figures
 ---------
 
-The figures below come from ``make crossings`` at commit COMMIT, with the
+The figures below come from ``make crossings`` at commit 7540e0a, with the
 slew-boosted CMFB amplifier and the gain window at 0.55 to 0.95 us. Every
 figure is from the schematic, and none is from an extracted layout.
 
