@@ -246,3 +246,29 @@ detector and the attenuator on the schematic.
 4.12 Attenuator switches wired in the wrong pin order
    The pass switches were written drain, source, gate, and the AC check
    showed no signal at the RF pins. They now follow the kit's d g s b order.
+
+5 Layout
+--------
+
+Figures are from ``signoff extract`` and ``signoff run signoff/core.toml``
+on the drawn core.
+
+5.1 End dummies not dropped by LVS
+   The rows end on drain strips, so the end dummies are off devices on xp
+   (NMOS row) and xn (PMOS row) rather than shorted ones, and LVS counted
+   one more device of each kind in the layout than in the schematic. The
+   four dummies are now in the core's netlist, which also models their
+   junctions.
+
+5.2 PMOS gate contacts too close to the diffusion
+   Magic's full rules reported 102 errors (licon.9 and psdm.5a), because the
+   PMOS gate contacts sat 0.11 um from the P+ diffusion where 0.235 um is
+   needed. The gate pads now sit 0.155 um further out, and both decks are
+   clean.
+
+5.3 Switch margin unreadable on the extracted core
+   The gain bench read the quad's margin through device probes, which the
+   extracted netlist does not have, and its run failed on the write of the
+   raw file. The margin now comes from node voltages and replica switches
+   in the bench (design review finding R3).
+

@@ -7,21 +7,15 @@ import numpy as np
 import pytest
 
 from nipmeas import signals
+from test_timing import uneven_time
 
 STEP = 0.8e-6
 FINAL = 1.4
 TAU = 40e-9
 
 
-def uneven_time(begin, end, shortest, longest, seed=7):
-    count = int(2.5 * (end - begin) / (shortest + longest)) + 10
-    steps = np.random.default_rng(seed).uniform(shortest, longest, count)
-    time = begin + np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= end]
-
-
 def response(deviation):
-    time = np.union1d(uneven_time(0.0, 1.4e-6, 0.05e-9, 0.2e-9), [STEP])
+    time = np.union1d(uneven_time(0.0, 1.4e-6, 0.05e-9, 0.2e-9, seed=7), [STEP])
     elapsed = time - STEP
     values = np.full(time.size, FINAL)
     after = elapsed >= 0
