@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png crossings clean
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings clean
 
 all: check
 
@@ -57,6 +57,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/nip_core.gds doc/core_layout.png
+
+# Common-mode step at every corner, outside CI: no locked row reads it
+cmstep: layout
+	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
+		signoff sim signoff/nipreuse.toml cmstep --corner $$corner || exit 1; \
+	done
 
 # Crossings outside CI, two runs at a time (build/crossings/)
 crossings: layout

@@ -30,14 +30,13 @@ vstep  stepctl 0   pwl(0 0 {tstep} 0 {tstep + 1n} 1)
 gstepp 0     ifp   stepctl 0 {istep}
 gstepn 0     ifn   stepctl 0 {istep}
 
-.options num_threads=1
+* KLU runs the full circuit about a quarter faster than the default solver,
+* with the same figures; .noise must not use it.
+.options num_threads=1 klu
 .save v(vdd) v(ifp) v(ifn) v(stepctl) v(xdut.xbias.rtop)
 
-* Time step
-* The figure is a mean, so a 50 ps step limit is enough and the truncation
-* error control still resolves the LO edges.
 .control
-tran 50p 1u
+tran 20p 1u
 write cmstep.raw
 .endc
 

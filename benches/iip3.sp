@@ -24,7 +24,9 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-.options num_threads=1 reltol=1e-4
+* KLU runs the full circuit about a quarter faster than the default solver,
+* with the same figures; .noise must not use it.
+.options num_threads=1 reltol=1e-4 klu
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control

@@ -18,7 +18,9 @@ nipreuse offset bench: differential IF offset with the LO running
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-.options num_threads=1
+* KLU runs the full circuit about a quarter faster than the default solver,
+* with the same figures; .noise must not use it.
+.options num_threads=1 klu
 .save v(ifp) v(ifn)
 
 * Time step

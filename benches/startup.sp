@@ -18,7 +18,9 @@ nipreuse startup bench: 10 us supply ramp with the LO running
 .param v0=0 tramp=10u
 .include benches/harness.sp
 
-.options num_threads=1
+* KLU runs the full circuit about a quarter faster than the default solver,
+* with the same figures; .noise must not use it.
+.options num_threads=1 klu
 .save v(vdd) v(ifp) v(ifn) v(xdut.lbp) v(xdut.lbn) v(xdut.xbias.rtop)
 
 .control

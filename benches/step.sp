@@ -19,7 +19,9 @@ nipreuse step bench: conversion gain at each gain code
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-.options num_threads=1
+* KLU runs the full circuit about a quarter faster than the default solver,
+* with the same figures; .noise must not use it.
+.options num_threads=1 klu
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control
