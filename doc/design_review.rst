@@ -44,8 +44,9 @@ column says whether the covering test exists in the project now.
        below 30 ns, crossing time taken from the source.
      - startup bench (startup and lo_startup rows) at ff_cold and ff_hot
      - The startup bench runs at every corner. In the CI run of commit
-       3c67731 (schematic) it gave 1.85 us at ff_hot and ff_cold. The CMFB
-       crossing was 3.8 MHz at ss_hot, below the plan's 4 MHz.
+       fcae6dd (extracted core) it gave 1.84 us at ff_hot and ff_cold, of
+       which 1.82 us is the ramp's remainder. The CMFB crossing is 4.78 MHz
+       at ss_hot.
    * - DR3
      - A PTAT drop across the load lifts V_DROP to about 0.46 V at the hot
        corners while the switch threshold falls by 0.15 V, so the switches
@@ -54,8 +55,10 @@ column says whether the covering test exists in the project now.
      - V_DROP is set by a temperature-stable current through a ratio of
        like resistors, and ff_hot is a locked corner.
      - gain bench (switch_margin_v printed), with the conversion_gain and iip3 rows
-     - The gain bench prints the margin at every corner. The extracted core
-       for conversion_gain waits for the layout.
+     - The gain bench prints the margin at every corner, from node voltages.
+       In the CI run of commit fcae6dd (extracted core) the gain is 23.95 dB
+       at ss_hot and 22.60 dB at ff_hot, and the smallest margin is 0.26 V
+       at ff_hot.
    * - DR4
      - With the LO static the self-biased buffer sits at its trip point, all
        four switches conduct and the CMFB bench has no defined operating
@@ -64,9 +67,12 @@ column says whether the covering test exists in the project now.
      - Loop gain by Tian's method in a block bench (bias, transconductor,
        core, quad) with the switch gates held in each state through the LO
        buffer's output resistance.
-     - cmfb bench (cmfb_phase_margin row)
-     - cmfb bench runs at every corner. The common-mode step with the LO
-       running is not built yet and is listed as pending.
+     - cmfb bench (cmfb_phase_margin row), cmstep bench (make cmstep)
+     - cmfb bench runs at every corner. The cmstep bench, a 30 uA
+       common-mode step into the IF pins with the LO running, runs at every
+       corner through make cmstep, outside CI, since no locked row reads it.
+       Its overshoot of 4 to 5% agrees with the phase margin of 66 to
+       68 deg.
    * - DR5
      - A threshold made as a bias current times a resistor is PTAT and moves
        the trip point 3.7 to 5.6 dB over temperature.
@@ -117,7 +123,14 @@ The table below keeps the three findings of that review in the same form.
      - cmstep bench (cm_settle_us at every corner), cmfb bench
        (cmfb_phase_margin row, crossing printed), every full-circuit bench
        (cm_drift_mv printed), startup bench
-     - R1_RESULT
+     - In the CI run of commit fcae6dd (extracted core) the phase margin is
+       66.3 to 68.1 deg in both switch states and the crossing 4.78 MHz at
+       ss_hot. With make cmstep at the same commit the IF common mode settles
+       0.23 to 0.39 us after the ramp's end, so the 0.3 us target is missed at tt,
+       ss_hot and ss_cold and stays in the pending list (design failure
+       1.12). The windows start at 0.55 us, and the largest drift across a
+       window is 3.1 mV. CI took 1543 s, against 1751 s before, with the
+       drawn core, its checks and the fault runs added.
    * - R2
      - Two-tone levels of -35 and -30 dBm per tone gave an IM3 slope of 3.54,
        because at -30 dBm the two-tone envelope reaches compression.
@@ -125,7 +138,8 @@ The table below keeps the three findings of that review in the same form.
      - The two-tone runs are at -40 and -35 dBm per tone, and the slope is
        still printed.
      - iip3 bench (iip3 row, im3_slope printed)
-     - R2_RESULT
+     - In the CI run of commit fcae6dd the slope is 3.12 and the IIP3
+       -10.4 dBm at tt.
    * - R3
      - The gain bench read the quad's switch margin through device probes,
        which an extracted netlist does not have.
@@ -135,7 +149,8 @@ The table below keeps the three findings of that review in the same form.
        nothing, and the margin is the switch's drain-source voltage less the
        replica's saturation voltage.
      - gain bench (switch_margin_v printed), on the extracted core too
-     - R3_RESULT
+     - In the CI run of commit fcae6dd the gain bench prints the margin on
+       the extracted core at every corner, 0.26 V at the least (ff_hot).
 
 2 Departures from the plan's budgets
 ------------------------------------

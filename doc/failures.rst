@@ -272,3 +272,20 @@ on the drawn core.
    raw file. The margin now comes from node voltages and replica switches
    in the bench (design review finding R3).
 
+6 Benches
+---------
+
+6.1 Start-up read 2.4 us at a 100 ps step limit
+   To shorten CI the startup bench was tried with a 100 ps step limit in
+   place of 50 ps. At ss_hot the IF common mode then carried a few mV of
+   numerical noise on top of the LO ripple, left the 1% band at 12.4 us,
+   and the bench read 2.40 us against 0.05 us at 50 ps (schematic blocks,
+   extracted core). The bench keeps 50 ps.
+
+6.2 Common-mode step figures noisy at a 50 ps step limit
+   At 50 ps the cmstep bench read a step settling time of 0.29 us and an
+   overshoot of 8.8% at ff_hot, against 0.05 us and 4.0% at 20 ps, because
+   the 10% band around the step's peak is only about 5 mV. The bench keeps
+   20 ps. The offset and idd benches, whose figures are means over the
+   window, moved by under 0.01 mV and 0.005 mA at 50 ps and use it.
+

@@ -36,34 +36,83 @@ lets production test check each gain code without an RF probe.
 
 The table lists the worst figure of each row over its corners and mismatch
 samples, from `signoff run signoff/nipreuse.toml` in the CI run of commit
-3c67731 on a clean clone (`build/signoff/nipreuse/spec/table.md`). Every
-figure comes from the schematic: no block is drawn yet, so the conversion
-gain row still runs on the schematic core, and the rows of the model, the
-sequencer and the loopback are not measured. They stand in `signoff/pending`.
+fcae6dd on a clean clone (`build/signoff/nipreuse/spec/table.md`). The drawn
+core `nip_core` is simulated extracted (capacitance only) in every bench
+that includes it, and every other block as schematic. signoff labels every
+row of a configuration of kind models "met on the schematic"; its runs name
+nip_core among neither the schematic cells nor the unextracted ones, and the
+conversion gain at tt, ss_cold and ff_hot equals, to four digits, that of the
+analog configuration `signoff/core.toml` in the same CI run, whose values
+are marked as from the layout. The rows of the model, the sequencer and the
+loopback are not measured and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, typical corner (function_typical) | >= 20 dB | 24.3 dB | tt | schematic |
-| Conversion gain, every corner (conversion_gain) | >= 20 dB | 23.2 dB | ff_hot | schematic, extracted core pending |
-| Gain step (gain_step) | 4.5 to 7.5 dB | 5.52 to 5.88 dB | ss_cold | schematic |
-| IIP3 (iip3) | >= -20 dBm | -9.9 dBm | tt | schematic |
-| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 11.1 mV | ss_hot | schematic |
-| Start-up (startup) | <= 2 us | 1.85 us | ff_hot | schematic |
-| LO start-up (lo_startup) | <= 2 us | 0.78 us | ff_hot | schematic |
-| Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -1.43 to +1.18 dB | ss_cold | schematic |
-| Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.91 mA | ff process | schematic |
-| CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 72.5 deg | ss_cold | schematic |
+| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.8 dB | tt | extracted core |
+| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.6 dB | ff_hot | extracted core |
+| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.6 dB | ff_hot | extracted core |
+| Gain step (gain_step) | 4.5 to 7.5 dB | 5.46 to 5.84 dB | ss_cold | extracted core |
+| IIP3 (iip3) | >= -20 dBm | -10.4 dBm | tt | extracted core |
+| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 9.8 mV | ss_hot | extracted core |
+| Start-up (startup) | <= 2 us | 1.84 us | ff_hot | extracted core |
+| LO start-up (lo_startup) | <= 2 us | 0.78 us | ff_hot | extracted core |
+| Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -1.43 to +1.18 dB | ss_cold | schematic (no core in the bench) |
+| Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.94 mA | ff process | extracted core |
+| CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.3 deg | ss_cold | extracted core |
 | Loopback self-test (selftest) | = 7 | not measured | | pending |
 | Model against transistors (model_gain_error) | <= 1 dB | not measured | | pending |
 | Sequencer bench, slack and routing (logic_bench, logic_slack, logic_route) | 0, >= 0 ns, 0 | not measured | | pending |
 
-In the same run the CMFB loop crosses unity between 3.8 MHz (ss_hot) and
-6.4 MHz (ff_cold), so it misses the 4 MHz that the plan budgets at ss_hot,
-and the gain bench's smallest quad switch margin beyond saturation is
-0.26 V (ff_hot). The
-verdict was SIGNOFF OPEN: every failed item is in the pending list. The
-whole of `.ci/run` took 1751 s of wall time on 8 cores, most of it in the
-start-up, offset, trip and IIP3 benches.
+In the same run the CMFB loop crosses unity between 4.78 MHz (ss_hot) and
+7.92 MHz (ff_cold) with the same margin in both switch states, the IM3 slope
+between -40 and -35 dBm per tone is 3.12, and the smallest quad switch margin
+beyond saturation, read from node voltages, is 0.26 V (ff_hot, extracted
+core). Across each measurement window the IF common mode moves by at most
+3.1 mV (offset bench, a sample at ss_cold). Both planted faults were
+caught: the swapped CMFB inputs by conversion_gain, and the crossed quad
+gates of the layout by LVS. The drawn core passed DRC in the kit's KLayout
+deck and in Magic's full rules and matched its schematic in LVS (12 devices,
+10 ports, 833 um2, 175 fF of wiring). The verdicts were SIGNOFF PASS for
+`core` and SIGNOFF OPEN for `nipreuse`, every failed item being in the
+pending list.
+
+The common-mode step bench (`make cmstep`, not run by `signoff run` because
+no locked row reads it) gave the figures below at commit fcae6dd, each from
+`signoff sim signoff/nipreuse.toml cmstep` at one corner with the extracted
+core. cm_settle_us is the time from the end of the 100 ns supply ramp until
+the IF common mode stays within 1% of its final value. It misses the 0.3 us
+target at tt, ss_hot and ss_cold, which the pending list keeps with its three
+recorded attempts (design failure 1.12).
+
+| Corner | cm_settle_us | bias_settle_us | step_peak_mv | step_settle_us | step_overshoot_pct |
+|---|---|---|---|---|---|
+| tt | 0.311 | 0.188 | 52.5 | 0.058 | 4.4 |
+| ss_hot | 0.393 | 0.250 | 61.8 | 0.073 | 4.4 |
+| ff_cold | 0.225 | 0.140 | 42.2 | 0.045 | 4.0 |
+| ss_cold | 0.390 | 0.224 | 58.0 | 0.068 | 5.0 |
+| ff_hot | 0.274 | 0.161 | 46.1 | 0.051 | 4.0 |
+
+The whole of `.ci/run` took 1543 s of wall time on 8 cores, against a
+target of 20 minutes. signoff takes the rows in the order of the locked
+limits file, so the start-up deck (12 minutes a run under full load) starts
+only after the gain, step, IIP3 and 40 offset runs, about 9.5 minutes into
+the run, and extraction makes each full-circuit run about 40% slower than
+on the schematic core (the extracted core has 72 single-finger devices
+against 10 instances). The runs' processor time, as measured one at a time
+at tt on the extracted core with the machine otherwise lightly loaded, is
+listed below.
+
+| Bench | Runs in CI | Simulated time | CPU time a run (tt) |
+|---|---|---|---|
+| startup | 5 | 13 us at 50 ps | 618 s (ss_hot, default solver) |
+| iip3 | 1 | 3 x 0.95 us at 10 ps | 609 s (default solver) |
+| step | 5 | 3 x 0.95 us at 20 ps | 310 s (default solver) |
+| gain | 5, and 5 more for the circuit fault | 0.95 us at 20 ps | 124 s (default solver), 100 s at ff_hot with KLU |
+| cmstep | outside CI | 1.0 us at 20 ps | 97 s (ff_hot, KLU) |
+| trip | 40 | 8 x 2.8 us at 0.2 ns | 64 s |
+| offset | 40 | 0.65 us at 50 ps | 43 s (KLU), 48 s (default solver) |
+| idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot, default solver) |
+| cmfb | 5 | .ac, 4 runs | 3 s |
 
 ## Use
 
@@ -81,6 +130,7 @@ Other targets are listed in the table below.
 |---|---|
 | `make layout` | Draws `nip_core` with `layout/core.py` into `build/gds/nip_core.gds` (never committed). |
 | `make layout-png` | Writes the layout plot `doc/core_layout.png` (generated, committed) through KLayout's Python module (`$PYTHON_EXE`). |
+| `make cmstep` | Runs the common-mode step bench at the five corners, outside CI. |
 | `make crossings` | Runs each block's shortest bench at the four crossings outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
 | `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
 
