@@ -155,7 +155,7 @@ The table below keeps the three findings of that review in the same form.
 2 Departures from the plan's budgets
 ------------------------------------
 
-The first cut departs from the reviewed budgets in the ways listed below.
+The design departs from the reviewed budgets in the ways listed below.
 None of them changes a block, a port or a mode, and none has been through
 a review of its own.
 
@@ -164,7 +164,7 @@ a review of its own.
    :widths: 30 30 40
 
    * - Plan
-     - First cut
+     - Design
      - Reason
    * - Core transconductors at L = 0.15 um
      - L = 0.25 um
@@ -181,3 +181,16 @@ a review of its own.
        compared with 8/9 of the IF common mode
      - The amplifier's input pair needs the lower level at 1.62 V
        (failure 1.2).
+   * - CMFB slew of at least 5 V/us at the PMOS gates
+     - About 2.5 V/us, from boost currents of 16 uA up and 12 uA down into
+       6.9 pF
+     - A stronger boost limit-cycles with the 7 ns IF pole in the loop
+       (failure 1.9).
+   * - IF common mode within 1% 0.3 us after a 100 ns ramp
+     - 0.23 to 0.39 us (make cmstep at commit fcae6dd, extracted core)
+     - The bias core itself settles 0.14 to 0.25 us after the ramp
+       (failures 2.10 and 1.12). Listed in the pending list.
+   * - Common-mode step with the LO running in CI if it fits
+     - make cmstep, outside CI
+     - signoff runs only benches that a locked row reads, and CI already
+       exceeds its 20-minute target.
