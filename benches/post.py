@@ -75,11 +75,15 @@ def differential(plot, positive, negative):
     return rawfile.vector(plot, positive) - rawfile.vector(plot, negative)
 
 
+def common_mode(plot):
+    """IF common mode, (v(ifp) + v(ifn)) / 2."""
+    return (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
+
+
 def common_mode_drift(plot, start, stop):
     """Print how far the IF common mode moves across [start, stop], in mV."""
     time = rawfile.vector(plot, "time")
-    common = (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
-    show("cm_drift_mv", signals.drift(time, common, start, stop, DRIFT_SPAN) * 1e3)
+    show("cm_drift_mv", signals.drift(time, common_mode(plot), start, stop, DRIFT_SPAN) * 1e3)
 
 
 def conversion(plot, frequency_in=F_RF, frequency_out=F_IF):
@@ -170,7 +174,7 @@ def startup(folder):
     crossing = signals.crossing(time, supply, SUPPLY_CROSSING)
 
     bias = rawfile.vector(plot, "xdut.xbias.rtop")
-    common = (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
+    common = common_mode(plot)
     settled = [signals.settling_time(time, trace, crossing, SETTLE_TOLERANCE, final_window=FINAL_WINDOW)
                for trace in (bias, common)]
     show("bias_settle_us", settled[0] * 1e6)
@@ -235,7 +239,7 @@ def cmstep(folder):
     if not ramp_end + BEFORE_STEP < step_time < time[-1] - AFTER_STEP:
         raise ValueError(f"the step at {step_time:.6g} s leaves no settled window on either side")
 
-    common = (rawfile.vector(plot, "ifp") + rawfile.vector(plot, "ifn")) / 2
+    common = common_mode(plot)
     end = signals.mean_over(time, common, time[-1] - AFTER_STEP, time[-1])
     start = signals.mean_over(time, common, step_time - BEFORE_STEP, step_time)
     if abs(start - end) > SETTLE_TOLERANCE * abs(end):

@@ -130,18 +130,8 @@ def settling_time(time, values, start, tolerance, final=None, final_window=None)
     if band == 0:
         raise ValueError("the final value is zero, so a relative tolerance has no band")
 
-    error = values - final
-    outside = np.flatnonzero((np.abs(error) > band) & (time >= start))
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise ValueError(f"values never settle within {tolerance:g} of {final:.6g}")
-
-    edge = final + math.copysign(band, error[last])
-    fraction = (edge - values[last]) / (values[last + 1] - values[last])
-    settled = time[last] + fraction * (time[last + 1] - time[last])
-    return settled - start
+    return _band_entry(time, values, start, final, band,
+                       f"values never settle within {tolerance:g} of {final:.6g}")
 
 
 def step_recovery(time, values, start, final, tolerance):
@@ -168,15 +158,8 @@ def step_recovery(time, values, start, final, tolerance):
     if peak == 0:
         raise ValueError("values never leave their final value after the step")
 
-    band = tolerance * abs(peak)
-    outside = np.flatnonzero(np.abs(deviation) > band)
-    last = outside[-1]
-    if last == deviation.size - 1:
-        raise ValueError(f"values never settle within {tolerance:g} of the peak {peak:.6g}")
-    times = time[after]
-    edge = final + math.copysign(band, deviation[last])
-    fraction = (edge - values[after][last]) / (values[after][last + 1] - values[after][last])
-    settled = times[last] + fraction * (times[last + 1] - times[last]) - start
+    settled = _band_entry(time, values, start, final, tolerance * abs(peak),
+                          f"values never settle within {tolerance:g} of the peak {peak:.6g}")
 
     opposite = -math.copysign(1.0, peak) * deviation[index:]
     overshoot = max(float(np.max(opposite)), 0.0) / abs(peak)
@@ -371,6 +354,26 @@ def _inside(time, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window [{start:.6g}, {stop:.6g}] s is not inside the "
                          f"record [{time[0]:.6g}, {time[-1]:.6g}] s")
+
+
+def _band_entry(time, values, start, final, band, never):
+    """Return the time after start from which values stay within final +- band.
+
+    The entry into the band is interpolated linearly; a record that ends
+    outside the band raises ValueError with the message never.
+    """
+    error = values - final
+    outside = np.flatnonzero((np.abs(error) > band) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise ValueError(never)
+
+    edge = final + math.copysign(band, error[last])
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    settled = time[last] + fraction * (time[last + 1] - time[last])
+    return settled - start
 
 
 def _magnitude(value, name):
