@@ -30,9 +30,7 @@ vstep  stepctl 0   pwl(0 0 {tstep} 0 {tstep + 1n} 1)
 gstepp 0     ifp   stepctl 0 {istep}
 gstepn 0     ifn   stepctl 0 {istep}
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 klu
+.options num_threads=1
 .save v(vdd) v(ifp) v(ifn) v(stepctl) v(xdut.xbias.rtop)
 
 .control

@@ -34,9 +34,7 @@ xrep2    copy_ifn copy_lbn copy_xp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad
 xrep3    copy_ifp copy_lbn copy_xn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58
 xrep4    copy_ifn copy_lbp copy_xn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 klu
+.options num_threads=1
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.lbp) v(xdut.lbn) v(xdut.xcore.xp) v(xdut.xcore.xn)
 + @m.xrep1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrep3.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep4.msky130_fd_pr__nfet_01v8[vdsat]

@@ -12,6 +12,11 @@
 * so measurement windows start at 0.55 us and each bench prints how far
 * the common mode moves across its window.
 
+* Solver
+* KLU ran the offset bench about 10% faster than the default solver, with
+* its figure unchanged to three digits; .noise must not use it.
+.options klu
+
 * Device under test
 xdut   vdd   vddlo 0     rfp   rfn   lop   lon   ifp   ifn   g0    g1    g2
 +      test  loop  tp    tn    clk   det   nipreuse

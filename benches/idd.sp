@@ -18,9 +18,7 @@ nipreuse idd bench: supply current with the LO running
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 klu
+.options num_threads=1
 .save i(vvdd) i(vvddlo) v(ifp) v(ifn)
 
 * Time step

@@ -24,9 +24,7 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 reltol=1e-4 klu
+.options num_threads=1 reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control

@@ -18,9 +18,7 @@ nipreuse startup bench: 10 us supply ramp with the LO running
 .param v0=0 tramp=10u
 .include benches/harness.sp
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 klu
+.options num_threads=1
 .save v(vdd) v(ifp) v(ifn) v(xdut.lbp) v(xdut.lbn) v(xdut.xbias.rtop)
 
 .control

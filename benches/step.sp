@@ -19,9 +19,7 @@ nipreuse step bench: conversion gain at each gain code
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-* KLU ran the offset bench about 10% faster than the default solver, with
-* its figure unchanged to three digits; .noise must not use it.
-.options num_threads=1 klu
+.options num_threads=1
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 .control
