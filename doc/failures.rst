@@ -62,33 +62,35 @@ an ideal LO square wave unless a bench is named.
    While the IF sits at vdd after power-up, the amplifier's input error is
    clamped at 8/9 of the 0.4 V drop, so a linear output stage, degenerated
    or not, delivers only Gm x 0.36 V. A redesigned linear stage had not
-   settled the IF common mode by 0.8 us at ff_hot or ss_cold. Two rectified
-   boost paths now add output current only when one side of the input pair
-   carries three times the other.
+   settled the IF common mode by 0.8 us at ff_hot or ss_cold (cmstep bench,
+   schematic core). Two rectified boost paths now add output current only
+   when one side of the input pair carries three times the other.
 
 1.8 Adaptive tail not steered
    Feeding the boost back to the amplifier's tail raised it to 20 uA, but
    the 0.5 um input pair still carried 4 uA on its reference side and the
-   output reached only 11 uA (1.8 V/us). The pair is now 2 um wide, the
-   output mirror 0.425, and the boost drives the output directly.
+   output reached only 11 uA (1.8 V/us) (cmstep bench, schematic core). The
+   pair is now 2 um wide, the output mirror 0.425, and the boost drives the
+   output directly.
 
 1.9 Limit cycle with a strong boost
    Boost currents of 40 uA, twelve times the linear output current,
-   oscillated with a period of about 40 ns at ff_hot, because the IF
-   responds only within about 25 mV of gate voltage behind a 7 ns IF pole.
-   The boosts are now 16 uA up and 12 uA down, under five times the linear
-   current.
+   oscillated with a period of about 40 ns at ff_hot (cmstep bench,
+   schematic core), because the IF responds only within about 25 mV of gate
+   voltage behind a 7 ns IF pole. The boosts are now 16 uA up and 12 uA
+   down, under five times the linear current.
 
 1.10 Common-mode step overshoot of 35 to 53%
-   With the boost starting at a 2.5:1 split in the pair, a 40 uA step at
-   the IF pins reached it. The boost now starts at 3:1, and the 30 uA step
-   of the cmstep bench overshoots by 4 to 5%.
+   With the boost starting at a 2.5:1 split in the pair, a 40 uA step at the
+   IF pins reached it (cmstep bench, schematic core). The boost now starts
+   at 3:1, and the 30 uA step of the cmstep bench overshoots by 4 to 5%
+   (make cmstep at commit fcae6dd, extracted core).
 
 1.11 Post step read a stuck common mode as settled
-   The first cmstep post step gave 0.02 us for the old amplifier at ss_hot,
-   whose IF had not left vdd. It now compares the common mode before the
-   step with the end of the record and fails where they differ by more
-   than 1%.
+   The first cmstep post step gave 0.02 us for the old amplifier at ss_hot
+   (schematic core), whose IF had not left vdd. It now compares the common
+   mode before the step with the end of the record and fails where they
+   differ by more than 1%.
 
 1.12 IF common mode settles 0.39 us after the ramp at the slow corners
    The target is 0.3 us after the end of the 100 ns ramp. With the
