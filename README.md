@@ -93,7 +93,9 @@ recorded attempts (design failure 1.12).
 | ff_hot | 0.274 | 0.161 | 46.1 | 0.051 | 4.0 |
 
 The whole of `.ci/run` took 1543 s of wall time on 8 cores, against a
-target of 20 minutes. signoff takes the rows in the order of the locked
+target of 20 minutes. A second clean-clone run, of commit 8ac9d1c (the
+measurement helpers shared and KLU set once in the harness), took 1684 s
+and gave the same worst figure in every row of the table above. signoff takes the rows in the order of the locked
 limits file, so the start-up deck (12 minutes a run under full load) starts
 only after the gain, step, IIP3 and 40 offset runs, about 9.5 minutes into
 the run, and extraction makes each full-circuit run about 40% slower than
