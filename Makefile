@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings clean
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots clean
 
 all: check
 
@@ -67,6 +67,31 @@ cmstep: layout
 # Crossings outside CI, two runs at a time (build/crossings/)
 crossings: layout
 	TMPDIR=/tmp $(PYTHON) benches/crossings.py build/crossings
+
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+# Gain against RF level and IF frequency, and a start-up waveform, at tt on
+# the extracted core, outside CI. The plots in doc/ are generated and
+# committed; the figures go to build/plots/figures.txt.
+PLOT_RUNS := build/plots/compression/spec/compression/tt \
+             build/plots/ifresponse/spec/ifresponse/tt \
+             build/plots/startup/spec/startup/tt
+
+$(VENV)/plots-installed: $(VENV)/installed
+	$(VENV)/bin/pip install --no-cache-dir -q matplotlib
+	touch $@
+
+plots: layout $(VENV)/plots-installed
+	@mkdir -p build/plots; status=0; pids=""; \
+	for bench in compression ifresponse startup; do \
+		signoff sim signoff/nipreuse.toml $$bench --corner tt --out build/plots/$$bench \
+			> build/plots/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/plots/compression.log build/plots/ifresponse.log build/plots/startup.log; \
+	exit $$status
+	$(PYTHON) benches/plots/plot.py $(PLOT_RUNS) doc/plots | tee build/plots/figures.txt
 
 clean:
 	rm -rf build

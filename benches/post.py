@@ -51,6 +51,10 @@ SWITCHES = (
     ("xrep4", "ifn", "xdut.lbp", "xdut.xcore.xn"),
 )
 
+# Datasheet sweeps
+COMPRESSION_LEVELS = (-40, -30, -26, -23, -20, -17, -14, -11)
+IF_FREQUENCIES = ("2.5e6", "5e6", "10e6", "20e6", "40e6", "80e6")
+
 # Common-mode drift, means over 45 LO periods at each end of a window
 DRIFT_SPAN = 45 / F_LO
 
@@ -260,6 +264,35 @@ def cmstep(folder):
     show("step_overshoot_pct", overshoot * 100)
 
 
+def level_tag(level):
+    return f"m{-level}" if level < 0 else f"{level}"
+
+
+def compression(folder):
+    """Gain against RF level and the input 1 dB compression point.
+
+    The small-signal gain is that of the lowest level. The compression
+    point is interpolated linearly in dB between the two levels around the
+    first fall of 1 dB, and a sweep that never falls by 1 dB is an error.
+    """
+    levels, gains = [], []
+    for level in COMPRESSION_LEVELS:
+        plot = transient(folder, f"compression_{level}.raw")[0]
+        levels.append(level)
+        gains.append(conversion(plot))
+        show(f"gain_{level_tag(level)}dbm_db", gains[-1])
+    show("p1db_in_dbm", signals.compression_point(levels, gains, 1.0))
+
+
+def ifresponse(folder):
+    """Gain against IF frequency, LO at 900 MHz and RF above it."""
+    for token in IF_FREQUENCIES:
+        plot = transient(folder, f"ifresponse_{token}.raw")[0]
+        frequency = float(token)
+        tag = f"{frequency / 1e6:g}".replace(".", "p")
+        show(f"gain_{tag}mhz_db", conversion(plot, F_LO + frequency, frequency))
+
+
 BENCHES = {
     "gain": gain,
     "step": step,
@@ -269,6 +302,8 @@ BENCHES = {
     "startup": startup,
     "cmfb": cmfb,
     "cmstep": cmstep,
+    "compression": compression,
+    "ifresponse": ifresponse,
 }
 
 

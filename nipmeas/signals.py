@@ -106,6 +106,30 @@ def im3_slope(p1, im3_1, p2, im3_2):
     return (im3_2 - im3_1) / (p2 - p1)
 
 
+def compression_point(levels, gains, drop=1.0):
+    """Return the input level at which the gain has fallen by drop dB.
+
+    levels rise strictly and the first gain is the small-signal one. The
+    point is interpolated linearly between the two levels around the first
+    gain at or below gains[0] - drop.
+    """
+    levels = np.asarray(list(levels), dtype=float)
+    gains = np.asarray(list(gains), dtype=float)
+    if levels.size != gains.size or levels.size < 2:
+        raise ValueError("levels and gains must be equal in number, two at least")
+    if np.any(np.isnan(levels)) or np.any(np.isnan(gains)):
+        raise ValueError("a level or a gain is NaN")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the levels do not rise strictly")
+    target = gains[0] - drop
+    below = np.flatnonzero(gains <= target)
+    if below.size == 0:
+        raise ValueError(f"the gain never falls by {drop} dB over the levels")
+    index = below[0]
+    fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
 # ---------------------------------------------------------------------------
 # Time-domain figures
 # ---------------------------------------------------------------------------
