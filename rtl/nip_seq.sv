@@ -30,7 +30,10 @@ module nip_seq #(
         FINISHED
     } state_t;
 
-    localparam int COUNT_BITS = $clog2(READY_CYCLES + 1);
+    localparam int LONGEST_WAIT = (READY_CYCLES > FORGET_CYCLES)
+                                  ? ((READY_CYCLES > ATTACK_CYCLES) ? READY_CYCLES : ATTACK_CYCLES)
+                                  : ((FORGET_CYCLES > ATTACK_CYCLES) ? FORGET_CYCLES : ATTACK_CYCLES);
+    localparam int COUNT_BITS   = $clog2(LONGEST_WAIT + 1);
 
     state_t                state;
     logic [1:0]            index;
