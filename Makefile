@@ -70,3 +70,17 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+# Icarus bench (build/logic/)
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# Stock ORFS flow on sky130hd, one thread (build/flow/)
+flow:
+	$(PYTHON) flow/run.py

@@ -89,8 +89,12 @@ column says whether the covering test exists in the project now.
        absent) and one with it connected (expect present), and a separate
        loop pin closes the pass switch.
      - selftest bench, logic bench, logic fault
-     - The loop pin is in the attenuator now. The sequencer, its bench and
-       the selftest bench are not built yet and stand in the pending list.
+     - The loop pin is in the attenuator now. The logic bench returns a
+       mask of 0 with the detector stuck at either level, and checks that
+       each code's absent strobe comes before its present strobe. The
+       planted logic fault, which passes a code on either strobe, makes
+       logic_bench read six failed checks in a patched copy. The selftest
+       bench is not built yet and stands in the pending list.
 
 1.1 Review of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

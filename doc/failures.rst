@@ -291,3 +291,19 @@ on the drawn core.
    20 ps. The offset and idd benches, whose figures are means over the
    window, moved by under 0.01 mV and 0.005 mA at 50 ps and use it.
 
+6.3 Unknown-output check always true in Icarus
+   In the logic bench, ``$isunknown`` on a concatenation of the
+   sequencer's outputs returned 1 at every edge although every bit was
+   known (Icarus 13.0), so every case failed its reset check. The bench
+   tests the reduction XOR of the outputs against ``1'bx`` instead.
+
+7 Sequencer
+-----------
+
+7.1 Wait counter narrower than the longest wait
+   The counter's width was taken from READY_CYCLES alone, so a larger
+   FORGET_CYCLES or ATTACK_CYCLES lost its top bits. With waits of 20, 40
+   and 6 cycles in the logic bench, the absent strobes of g1 and g0 came 8
+   cycles after the code change instead of 40, before the IF had settled in
+   the bench's model, and the mask read 1xx. The width now comes from the
+   longest of the three waits.
