@@ -95,3 +95,17 @@ plots: layout $(VENV)/plots-installed
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+# Icarus bench (build/logic/)
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# Stock ORFS flow on sky130hd, one thread (build/flow/)
+flow:
+	$(PYTHON) flow/run.py
