@@ -30,6 +30,9 @@ F_TONE1 = 910e6
 F_TONE2 = 915e6
 WINDOW = 400e-9
 
+# Step bench: each code's window ends at the next change of code
+STEP_WINDOWS = ((2, 0.95e-6), (1, 1.45e-6), (0, 1.95e-6))
+
 # Start-up
 SUPPLY_CROSSING = 1.62
 SETTLE_TOLERANCE = 0.01
@@ -90,9 +93,18 @@ def common_mode_drift(plot, start, stop):
     show("cm_drift_mv", signals.drift(time, common_mode(plot), start, stop, DRIFT_SPAN) * 1e3)
 
 
-def conversion(plot, frequency_in=F_RF, frequency_out=F_IF):
-    """Gain in dB of one run: IF tone at the pins over RF tone at the pins."""
-    time, start, stop = window(plot)
+def conversion(plot, frequency_in=F_RF, frequency_out=F_IF, stop=None):
+    """Gain in dB: IF tone at the pins over RF tone at the pins.
+
+    The window is the last WINDOW of the run, or the WINDOW that ends at stop.
+    """
+    time, start, end = window(plot)
+    if stop is not None:
+        if not time[0] + WINDOW <= stop <= end + 1e-12:
+            raise ValueError(f"a window ending at {stop:.6g} s does not fit the run")
+        start = stop - WINDOW
+    else:
+        stop = end
     rf_in = signals.tone(time, differential(plot, "rfp", "rfn"), frequency_in, start, stop)
     if_out = signals.tone(time, differential(plot, "ifp", "ifn"), frequency_out, start, stop)
     return signals.gain_db(if_out, rf_in)
@@ -123,12 +135,12 @@ def gain(folder):
 
 
 def step(folder):
+    plot = transient(folder, "step.raw")[0]
     gains = {}
-    for code in (2, 1, 0):
-        plot = transient(folder, f"step{code}.raw")[0]
-        gains[code] = conversion(plot)
+    for code, stop in STEP_WINDOWS:
+        gains[code] = conversion(plot, stop=stop)
         show(f"gain_code{code}_db", gains[code])
-        common_mode_drift(plot, *window(plot)[1:])
+        common_mode_drift(plot, stop - WINDOW, stop)
     show("step_db", gains[2] - gains[1])
     show("step_db", gains[1] - gains[0])
 

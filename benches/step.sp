@@ -1,6 +1,6 @@
 nipreuse step bench: conversion gain at each gain code
 * ---------------------------------------------------------------------------
-* step.sp   gain steps between adjacent codes
+* step.sp   gain steps between adjacent codes, one run
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
@@ -22,17 +22,21 @@ nipreuse step bench: conversion gain at each gain code
 .options num_threads=1
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
+* Code sequence
+* One run starts at the top code and steps down a code after each 400 ns
+* window, so the 0.55 us of power-up is simulated once. Each change leaves
+* 100 ns for the IF to settle before the next window.
 .control
-tran 20p 0.95u 0.5u
-write step2.raw
-alterparam code=1
-reset
-tran 20p 0.95u 0.5u
-write step1.raw
-alterparam code=0
-reset
-tran 20p 0.95u 0.5u
-write step0.raw
+stop when time = 0.95u
+stop when time = 1.45u
+tran 20p 1.95u 0.5u
+alter eg2 gain = 0
+alter eg1 gain = 1
+resume
+alter eg1 gain = 0
+alter eg0 gain = 1
+resume
+write step.raw
 .endc
 
 .end
