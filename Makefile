@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings clean
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings model clean
 
 all: check
 
@@ -70,3 +70,14 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+# Model against the transistors at every corner, one corner at a time,
+# outside signoff run (each corner runs two simulations side by side)
+model: layout
+	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
+		signoff sim signoff/nipreuse.toml model --corner $$corner || exit 1; \
+	done

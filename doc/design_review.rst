@@ -194,3 +194,17 @@ a review of its own.
      - make cmstep, outside CI
      - signoff runs only benches that a locked row reads, and CI already
        exceeds its 20-minute target.
+   * - Model IM3 from g3 and the quad's current headroom
+     - IIP3 from the third-order term of the current that enters the quad,
+       with the quad held and its source nodes free; the transconductor's
+       own series is printed beside it
+     - The transconductor alone gives +11 to +14 dBm, 20 dB above the iip3
+       bench (failure 7.5).
+   * - eta about 0.85
+     - 0.75 to 0.82 over the corners (model bench)
+     - The source nodes of the quad carry the drains of both transconductors.
+   * - Model bench of 20 CPU minutes over five corners, with three
+       transistor gains a corner
+     - 149 to 193 s a corner, with one transient that steps the code down
+       after each window
+     - Three runs of 0.95 us at 20 ps take 310 s a corner (failure 7.6).

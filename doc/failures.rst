@@ -291,3 +291,51 @@ on the drawn core.
    20 ps. The offset and idd benches, whose figures are means over the
    window, moved by under 0.01 mV and 0.005 mA at 50 ps and use it.
 
+
+7 Model
+-------
+
+Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
+--corner tt``) with the extracted core unless another run is named.
+
+7.1 Noise analysis refused to run
+   The first state deck kept only the vectors it read, and ngspice answered
+   each ``.noise`` with "no data saved for Noise analysis; analysis not
+   run" while the other analyses ran. The state deck now keeps every
+   vector, and the command fails on that message.
+
+7.2 Device noise added to seven times the total
+   ngspice writes noise densities in V/sqrt(Hz) unless ``sqrnoise`` is set,
+   so the device contributions summed to 9.99e-9 against an onoise_spectrum
+   of 1.45e-9. The state deck sets ``sqrnoise``, and the reader checks that
+   the device totals add up to the spectrum within 0.1%.
+
+7.3 Noise plots taken from the wrong analysis
+   With ``setplot previous`` after each one-point ``.noise``, the first
+   write took the 905 MHz ``.ac`` plot and the next two took the noise of
+   the run before, because a one-point noise run leaves a single plot. The
+   deck now writes the current plot, and the reader checks each plot's type
+   and frequency.
+
+7.4 Two-point .ac returned one point
+   ``ac lin 2 895e6 905e6`` wrote only the 895 MHz point. Each sideband now
+   has a one-point run of its own.
+
+7.5 Transconductor's third-order term below the simulator's noise
+   From the third harmonic of a -30 dBm tone with the quad's source nodes
+   held, a3 came out at +8.9 mS/V^2, and at -20 dBm at -6.4 mS/V^2, an IIP3
+   of +10.5 and +12.0 dBm. The complementary pair is that linear, and the
+   iip3 bench reads -10.4 dBm, so the transconductor is not what limits
+   IIP3. The transconductor's series is taken at -20 dBm and printed, and
+   the model's IIP3 comes from the third-order term of the current that
+   enters the quad (source nodes free, -30 dBm), where the switch's current
+   headroom acts. That series gave -14.0, -14.3 and -14.0 dBm at -30, -25
+   and -20 dBm.
+
+7.6 One-run transistor gain at a 40 ps step with 50 ns after each change
+   The transistor gain of all three codes comes from one transient that
+   changes the code after each window. With 50 ns between a change and the
+   next window it read 0.028, 0.052 and 0.036 dB above the step bench
+   (23.811, 18.017 and 12.180 dB at tt), and with 100 ns 0.028, 0.033 and
+   0.030 dB. The bench leaves 100 ns. Steps of 40 ps and 50 ps took 122 s and
+   118 s, because the LO edges set most steps, so the bench keeps 40 ps.

@@ -151,7 +151,7 @@ def evaluate(runs, vdd):
 
     # Intermodulation, from the current that enters the quad
     figures += [("transconductor_iip3_dbm", equations.iip3_dbm(transconductor.a1, transconductor.a3)),
-                ("quad_b3_ms_per_v2", quad_series.a3.real * 1e3),
+                ("quad_b3_magnitude_ms_per_v2", abs(quad_series.a3) * 1e3),
                 ("model_im3_dbc", equations.im3_dbc(quad_series.a1, quad_series.a3, IM3_TONE_DBM)),
                 ("iip3_dbm", equations.iip3_dbm(quad_series.a1, quad_series.a3))]
 

@@ -43,8 +43,10 @@ row of a configuration of kind models "met on the schematic"; its runs name
 nip_core among neither the schematic cells nor the unextracted ones, and the
 conversion gain at tt, ss_cold and ff_hot equals, to four digits, that of the
 analog configuration `signoff/core.toml` in the same CI run, whose values
-are marked as from the layout. The rows of the model, the sequencer and the
-loopback are not measured and stand in `signoff/pending`.
+are marked as from the layout. The rows of the sequencer and the loopback
+are not measured and stand in `signoff/pending`. The model's rows were not
+part of that CI run; their figures come from `signoff sim` of the model
+bench at each corner (section "Model" below).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -60,7 +62,9 @@ loopback are not measured and stand in `signoff/pending`.
 | Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.94 mA | ff process | extracted core |
 | CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.3 deg | ss_cold | extracted core |
 | Loopback self-test (selftest) | = 7 | not measured | | pending |
-| Model against transistors (model_gain_error) | <= 1 dB | not measured | | pending |
+| Model against transistors (model_gain_error) | <= 1 dB | 0.59 dB | ff_cold, top code | model and extracted core |
+| DSB noise figure, stretch (model_nf_dsb) | <= 14 dB | 13.0 dB | ff_hot | model, estimate from .noise |
+| IIP3, stretch (model_iip3) | >= -15 dBm | -15.2 dBm (unmet) | ss_cold | model |
 | Sequencer bench, slack and routing (logic_bench, logic_slack, logic_route) | 0, >= 0 ns, 0 | not measured | | pending |
 
 In the same run the CMFB loop crosses unity between 4.78 MHz (ss_hot) and
@@ -115,6 +119,74 @@ listed below.
 | offset | 40 | 0.65 us at 50 ps | 43 s (KLU), 48 s (default solver) |
 | idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot, default solver) |
 | cmfb | 5 | .ac, 4 runs | 3 s |
+| model | 5 | 1.95 us at 40 ps, and block .ac, .noise and 3 short transients | 162 s (whole command, both runs) |
+
+## Model
+
+The Python model (`model/`) gives the conversion gain at each code, IM3,
+IIP3 and the DSB noise figure from block benches that the command bench
+`model` runs at the same corner, beside one transistor run of the whole
+circuit. The quad is held in one switch state through the LO buffer's
+output resistance (229 ohm high, 136 ohm low) in every block bench. The
+differential current of the NMOS and PMOS transconductors is
+i(v) = a1 v + a2 v^2 + a3 v^3 of the differential voltage at the RF pins,
+with a1 from `.ac` at 905 MHz and a2, a3 from the harmonics of a -20 dBm
+tone, the quad's source nodes being held at RF by 1 F to ground. A share eta
+of it enters the quad (`.ac` at 905 MHz, source nodes free), the square wave
+of the LO converts it with 2/pi, and Z_IF is the load of each code at 5 MHz
+with the bench's 1 pF and 100 kohm per side, the quad's static output
+resistance included:
+
+    G = (2/pi) |eta a1| |Z_IF|
+    IIP3: A = sqrt(4/3 |b1 / b3|), P = A^2 / (2 x 100 ohm)
+    F_DSB = [(pi^2/8) G^2 (S_lower + S_upper + 2 S_src) + S_IF] / (2 G^2 S_src)
+
+IIP3 comes from the series b1 v + b2 v^2 + b3 v^3 of the current that enters
+the quad (source nodes free, -30 dBm), because the transconductor alone is
+far more linear (+11 to +14 dBm, printed as transconductor_iip3_dbm) than the
+circuit (design failure 7.5). The noise figure is an estimate from `.noise`
+at the two switch-state operating points (default solver): the noise of the
+DUT ahead of the switches, referred to the source at 895 and 905 MHz, folds
+from every odd LO harmonic (pi^2/8), the noise behind the switches (load,
+shunts, common-mode sense, detector input) is taken at 5 MHz, the source is
+100 ohm at 290 K, and the bench's IF load is noiseless. The transistor gain
+comes from one transient that steps the code down after each 400 ns window
+(`benches/model/convert.sp`, 40 ps step, 100 ns left after each change); at
+tt it reads 0.028, 0.033 and 0.030 dB above the step bench.
+
+The table lists the figures of `signoff sim signoff/nipreuse.toml model
+--corner C`, one corner at a time (`make model`), with the extracted core,
+at the commit that added the model. Gains are for codes 2, 1 and 0.
+
+| Corner | Model gain (dB) | Transistor gain (dB) | gain_error_db | nf_dsb_db | iip3_dbm | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 24.11, 18.10, 12.15 | 23.84, 18.05, 12.21 | 0.27, 0.05, 0.06 | 11.8 | -14.0 | 162 |
+| ss_hot | 24.08, 18.21, 12.35 | 23.98, 18.26, 12.47 | 0.10, 0.04, 0.12 | 12.5 | -14.3 | 149 |
+| ff_cold | 23.97, 17.95, 12.00 | 23.39, 17.72, 11.96 | 0.59, 0.23, 0.04 | 10.9 | -13.2 | 193 |
+| ss_cold | 24.90, 19.28, 13.61 | 24.69, 19.24, 13.69 | 0.21, 0.04, 0.08 | 10.3 | -15.2 | 165 |
+| ff_hot | 23.10, 17.13, 11.18 | 22.63, 16.95, 11.19 | 0.48, 0.18, 0.01 | 13.0 | -12.5 | 181 |
+
+CPU is the user time of the whole command (both simulations, which run side
+by side, and Python). The model's IIP3 misses the stretch limit of -15 dBm
+at ss_cold. The iip3 bench reads -10.4 dBm at tt, 3.6 dB above the model. The
+difference has not been traced. The model reads the third-order term from
+the third harmonic at 2.7 GHz in a static switch state, and the iip3 bench
+measures IM3 at 5 MHz with the LO switching and the two-tone envelope at
+5 MHz inside the CMFB loop's bandwidth. The gain error grows with the load of the code and is
+largest at the fast corners, which points at the quad's output conductance
+while it switches (both switches of a pair on near each LO crossing), a
+term that the static load leaves out. eta is 0.75 to 0.82, below the
+plan's 0.85.
+
+The second circuit fault, `tests/faults/pmos_coupling_swapped.patch`, ties
+each PMOS coupling capacitor to the opposite RF pin, so the NMOS and PMOS
+RF currents subtract. On a patched copy at tt the gain bench read 10.26 dB
+(function_typical, limit 20 dB), and the model bench printed a1 = 3.25 mS
+against 15.45 mS, a model gain of 10.57 dB against 10.29 dB on the
+transistors (gain_error_db 0.28 dB at the top code), nf_dsb_db = 24.6 dB and
+iip3_dbm = -0.2 dBm. Its [[fault]] entry expects function_typical to fail.
+The model bench has not yet run inside a whole `signoff run`, so the CI
+times above do not include its five runs of about 2.5 CPU minutes each.
 
 ## Use
 
@@ -133,6 +205,7 @@ Other targets are listed in the table below.
 | `make layout` | Draws `nip_core` with `layout/core.py` into `build/gds/nip_core.gds` (never committed). |
 | `make layout-png` | Writes the layout plot `doc/core_layout.png` (generated, committed) through KLayout's Python module (`$PYTHON_EXE`). |
 | `make cmstep` | Runs the common-mode step bench at the five corners, outside CI. |
+| `make model` | Runs the model bench at the five corners, one at a time, outside `signoff run`. |
 | `make crossings` | Runs each block's shortest bench at the four crossings outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
 | `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
 
@@ -155,8 +228,10 @@ The project needs these tools on the machine:
 | `benches/` | One ngspice deck a bench, the shared harness, and `post.py`, which computes figures from the raw files |
 | `benches/blocks/` | Block testbenches of the bias and the LO buffer |
 | `nipmeas/` | Measurement code: raw-file reader and figure functions |
+| `model/` | Python model of gain, IM3 and noise, and its command bench |
+| `benches/model/` | Block benches of the model and its one-run transistor gain |
 | `gmid/` | gm/ID sweep script, its tables and plot |
 | `signoff/` | Sign-off configurations (`nipreuse.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
-| `tests/cases/` | pytest cases of the measurement code and of the crossings script |
+| `tests/cases/` | pytest cases of the measurement code, the model and the crossings script |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `doc/` | Design failures, the design review's findings, the crossings record and the layout plot |
