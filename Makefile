@@ -9,9 +9,22 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings clean
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings selftest selftest-toneoff clean FORCE
 
 all: check
+
+# Sequencer for the co-simulation (Icarus)
+# SEQUENCER_PARAMETERS takes -P overrides of the wait counts, for example
+# -Pnip_seq.FORGET_CYCLES=28. The overrides are kept in a file that changes
+# only with them, so that a change rebuilds the sequencer.
+SEQUENCER_PARAMETERS ?=
+
+build/nip_seq.parameters: FORCE
+	@mkdir -p $(@D)
+	@echo '$(SEQUENCER_PARAMETERS)' | cmp -s - $@ || echo '$(SEQUENCER_PARAMETERS)' > $@
+
+build/nip_seq.vvp: rtl/nip_seq.sv build/nip_seq.parameters
+	iverilog -g2012 $(SEQUENCER_PARAMETERS) -o $@ rtl/nip_seq.sv
 
 # Python environment
 $(VENV)/installed:
@@ -30,7 +43,7 @@ test: $(VENV)/installed
 # Sign-off of every configuration
 # The configurations run side by side, each into its own log, which is
 # printed whole once both have ended.
-signoff: layout
+signoff: layout build/nip_seq.vvp
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -63,6 +76,28 @@ cmstep: layout
 	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
 		signoff sim signoff/nipreuse.toml cmstep --corner $$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Loopback self-test
+# ---------------------------------------------------------------------------
+
+# Every corner, outside CI (signoff runs the same bench for its row)
+selftest: layout build/nip_seq.vvp
+	status=0; \
+	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
+		signoff sim signoff/nipreuse.toml selftest --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+# Tester tone off at tt: no code may pass, so the mask must be 0. signoff
+# reports its row as missed here, and only the printed mask is read.
+selftest-toneoff: layout build/nip_seq.vvp
+	@mkdir -p build/logs
+	-signoff sim signoff/nipreuse.toml selftest --corner tt --at tone=0 \
+		--out build/signoff/selftest-toneoff > build/logs/selftest-toneoff.log 2>&1
+	@cat build/logs/selftest-toneoff.log
+	@grep -Eq 'pass_mask=0([^0-9.]|$$)' build/logs/selftest-toneoff.log \
+		|| { echo "selftest-toneoff: the mask is not 0" >&2; exit 1; }
 
 # Crossings outside CI, two runs at a time (build/crossings/)
 crossings: layout

@@ -33,8 +33,10 @@ column says whether the covering test exists in the project now.
        loopback puts 50 mV there at every code. The preamp has about 20 dB.
      - trip bench (trip_error row) and selftest bench
      - trip bench runs at every corner with 8 mismatch samples. The
-       selftest bench waits for the sequencer and stands in the pending
-       list.
+       selftest bench measures the IF with the loop closed at 84 to 116 mV
+       peak differential (every corner), about twice the plan's 50 mV,
+       because the tap table sets the single-ended level at the RF pins to
+       50 mV / G_k. This is open and stands in the pending list.
    * - DR2
      - At 1.98 V the supply passes 1.62 V at 8.18 us and the IF common mode
        follows the ramp to 9.92 us, so a 1 us start-up budget is impossible.
@@ -89,8 +91,12 @@ column says whether the covering test exists in the project now.
        absent) and one with it connected (expect present), and a separate
        loop pin closes the pass switch.
      - selftest bench, logic bench, logic fault
-     - The loop pin is in the attenuator now. The sequencer, its bench and
-       the selftest bench are not built yet and stand in the pending list.
+     - The selftest bench strobes each code with the loop open and closed
+       and prints the comparator's margin at every strobe. With the tester
+       tone off it returns pass_mask = 0 (make selftest-toneoff, tt).
+       With the sequencer's own wait counts it returns 4 at tt, because the
+       hold needs 1.21 to 2.14 us to forget the tone against a wait of
+       1.2 us, and the pending list keeps the row.
 
 1.1 Review of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

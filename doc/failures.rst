@@ -249,6 +249,23 @@ detector and the attenuator on the schematic.
    The pass switches were written drain, source, gate, and the AC check
    showed no signal at the RF pins. They now follow the kit's d g s b order.
 
+4.13 Loopback IF twice the design level
+   With the loop closed the selftest bench reads 84 to 116 mV peak
+   differential at the IF pins over the corners, against 50 mV. The tap
+   table divides 50 mV by the code's gain to get the level at each RF pin,
+   so the differential RF level, and the IF, are twice the target. No fix
+   is made yet. Strings of about 1.45, 3.03 and 6.19 kohm would halve the
+   level, and the row stands in the pending list.
+
+4.14 Hold slower to forget than the sequencer waits
+   With the sequencer's FORGET_CYCLES of 12 (1.2 us) the selftest bench
+   returned pass_mask = 4 at tt, because the hold stayed 2.1 and 6.6 mV
+   above the reference at the absent strobes of codes 1 and 0. The hold
+   needs 1.25 us at tt and 2.14 us at ss_cold to forget the IF of 4.13. The
+   sequencer's waits are not changed here. FORGET_CYCLES = 28 and
+   READY_CYCLES = 20 are recommended, and the row stands in the pending
+   list.
+
 5 Layout
 --------
 
@@ -291,3 +308,27 @@ on the drawn core.
    20 ps. The offset and idd benches, whose figures are means over the
    window, moved by under 0.01 mV and 0.005 mA at 50 ps and use it.
 
+
+6.3 Sequencer counted every clock edge twice
+   In the first co-simulation of the selftest bench the sequencer's waits
+   were half their counts and each strobe lasted under 1 ns. The tester
+   clock reached the RTL through an adc_bridge with thresholds at 30% and
+   70% of vdd, so every edge passed through x, and both 0 to x and x to 1
+   are rising edges in Verilog. The clock and reset bridges now have one
+   threshold at vdd/2. The det bridge keeps its window, so that an
+   undecided det reaches the mask as x.
+
+6.4 Selftest bench timed out at tt
+   The first full run at tt did not finish within its 15 minutes. Any XSPICE
+   device makes ngspice lower trtol from 7 to 1, which doubled the time
+   points (35.6k against 18.7k over the first 0.8 us at a 50 ps limit, 92 s
+   against 48 s of CPU). The bench sets xtrtol=7, the tolerance of every
+   other full-circuit bench.
+
+6.5 Tone-off run stopped on an undecided det
+   The first tone-off run of the selftest bench stopped with det undecided
+   at the end of the last strobe. The bench read det when clk crossed half
+   the supply on its fall, but the clock edge that ends the last strobe also
+   drops test, which clears the detector's latch, so det was already moving.
+   The bench now reads det 10 ns before clk falls, which is 85 ns after the
+   decision and just before the clock edge on which the sequencer reads it.

@@ -43,8 +43,9 @@ row of a configuration of kind models "met on the schematic"; its runs name
 nip_core among neither the schematic cells nor the unextracted ones, and the
 conversion gain at tt, ss_cold and ff_hot equals, to four digits, that of the
 analog configuration `signoff/core.toml` in the same CI run, whose values
-are marked as from the layout. The rows of the model, the sequencer and the
-loopback are not measured and stand in `signoff/pending`.
+are marked as from the layout. The rows of the model and the sequencer are
+not measured, and the loopback row is measured but not yet met; all of them
+stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -59,7 +60,7 @@ loopback are not measured and stand in `signoff/pending`.
 | Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -1.43 to +1.18 dB | ss_cold | schematic (no core in the bench) |
 | Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.94 mA | ff process | extracted core |
 | CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.3 deg | ss_cold | extracted core |
-| Loopback self-test (selftest) | = 7 | not measured | | pending |
+| Loopback self-test (selftest) | = 7 | 4 at tt with the sequencer's wait counts, 7 at every corner with longer waits | tt | extracted core, sequencer RTL, pending |
 | Model against transistors (model_gain_error) | <= 1 dB | not measured | | pending |
 | Sequencer bench, slack and routing (logic_bench, logic_slack, logic_route) | 0, >= 0 ns, 0 | not measured | | pending |
 
@@ -75,6 +76,42 @@ deck and in Magic's full rules and matched its schematic in LVS (12 devices,
 10 ports, 833 um2, 175 fF of wiring). The verdicts were SIGNOFF PASS for
 `core` and SIGNOFF OPEN for `nipreuse`, every failed item being in the
 pending list.
+
+The selftest bench runs the sequencer's RTL in ngspice's co-simulation
+(`d_cosim` with Icarus) around the whole circuit, the drawn core extracted.
+The tester drives a 905 MHz tone of 200 mV peak per side from 50 ohm, the RF
+pins are open, and the sequencer's pins have 1 ns edges through 1 kohm. The
+bench prints the comparator's margin at every strobe (hold less reference,
+positive for the expected decision), the detector's timing and the IF with
+the loop closed, taken as half its peak-to-peak over the 200 ns before the
+strobe. The table below gives the figures of `signoff sim ... selftest` at a
+100 ps step. Only the tt run used the sequencer's wait counts (READY 16,
+FORGET 12, ATTACK 4); the others had FORGET_CYCLES raised by `-P`, so that
+the hold's whole fall could be measured. The attack is the largest time from
+the loop's rise until the hold crosses the reference, and the forget is the
+largest time from the loop's fall until it crosses back.
+
+| Corner | FORGET_CYCLES | pass_mask | ready_us | Attack (ns) | Forget (ns) | IF, loop closed (mV) | Least absent margin (mV) | Least present margin (mV) | Simulated | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 4 | 0.80 | 56 | 1245 | 96.6 to 99.2 | -6.6 (codes 1 and 0 fail) | 246 | 6.5 us | 360 s |
+| ss_hot | 22 | 7 | 0.84 | 47 | 1720 | 94.8 to 98.9 | 39.1 | 230 | 8.4 us | 383 s |
+| ff_cold | 22 | 7 | 0.79 | 15 | 790 | 94.0 to 100.9 | 69.1 | 226 | 8.4 us | 602 s |
+| ss_cold | 30 | 7 | 1.46 | 22 | 2142 | 106.3 to 116.1 | 53.1 | 221 | 10 us | 505 s |
+| ff_hot | 22 | 7 | 0.49 | 18 | 655 | 84.0 to 89.1 | 68.0 | 225 | 8.4 us | 467 s |
+
+The sequencer's FORGET_CYCLES of 12 is too short at every corner but ff_cold
+and ff_hot, and READY_CYCLES of 16 leaves 0.14 us after ready at ss_cold.
+READY_CYCLES = 20 and FORGET_CYCLES = 28 cover the slowest corner (ss_cold)
+by 0.54 us and 0.66 us, and ATTACK_CYCLES = 4 is ten times the slowest
+attack. With those counts the sequence ends at 9.9 us, which the bench's
+10 us run covers, and at ss_cold the bench returned pass_mask = 7 in 570 s
+of CPU, with least margins of 46.4 mV (absent) and 219 mV (present). The
+other corners were not run with those counts. The IF with the loop closed is about twice the design's
+50 mV, because the attenuator's tap table sets the single-ended level at
+the RF pins to 50 mV / G_k. At 50 ps the tt run took 453 s and gave the same
+decisions, with margins within 0.7 mV of the 100 ps run. With the tester
+tone off, `make selftest-toneoff` gave pass_mask = 0 at tt (524 s of CPU for
+10 us), with the hold 64.2 to 64.7 mV under the reference at every strobe.
 
 The common-mode step bench (`make cmstep`, not run by `signoff run` because
 no locked row reads it) gave the figures below at commit fcae6dd, each from
@@ -115,6 +152,7 @@ listed below.
 | offset | 40 | 0.65 us at 50 ps | 43 s (KLU), 48 s (default solver) |
 | idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot, default solver) |
 | cmfb | 5 | .ac, 4 runs | 3 s |
+| selftest | 5 | 10 us at 100 ps | 360 s for 6.5 us (tt), 602 s for 8.4 us (ff_cold) |
 
 ## Use
 
@@ -133,6 +171,8 @@ Other targets are listed in the table below.
 | `make layout` | Draws `nip_core` with `layout/core.py` into `build/gds/nip_core.gds` (never committed). |
 | `make layout-png` | Writes the layout plot `doc/core_layout.png` (generated, committed) through KLayout's Python module (`$PYTHON_EXE`). |
 | `make cmstep` | Runs the common-mode step bench at the five corners, outside CI. |
+| `make selftest` | Runs the selftest bench at the five corners, outside CI. |
+| `make selftest-toneoff` | Runs the selftest bench at tt with the tester tone off, outside CI, and fails unless pass_mask is 0. |
 | `make crossings` | Runs each block's shortest bench at the four crossings outside CI (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
 | `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
 
@@ -141,7 +181,8 @@ The project needs these tools on the machine:
 | Tool | Use |
 |---|---|
 | `signoff` | The sign-off command. It runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is in `signoff/pending`. |
-| ngspice 45 | Every simulation. |
+| ngspice 45 | Every simulation, with its Icarus co-simulation libraries (`ivlng.so`, `ivlng.vpi`). |
+| Icarus Verilog 13 | Compiles the sequencer (`build/nip_seq.vvp`) for the selftest bench. |
 | SKY130 (`$PDK_ROOT/sky130A`) | Device models. |
 | Python 3 with numpy, pytest and gdstk | The measurement code, its tests and the layout script; `make` installs them into `build/venv`. |
 | Magic, Netgen and KLayout | DRC, LVS and extraction of the drawn core, run by `signoff`; KLayout's Python module also draws the layout plot. |
@@ -152,7 +193,7 @@ The project needs these tools on the machine:
 |---|---|
 | `spice/` | One subcircuit a block, and the top `nipreuse.sp` |
 | `layout/` | The gdstk script that draws `nip_core`, and the script of its plot |
-| `benches/` | One ngspice deck a bench, the shared harness, and `post.py`, which computes figures from the raw files |
+| `benches/` | One ngspice deck a bench, the shared circuit and harness, and `post.py`, which computes figures from the raw files |
 | `benches/blocks/` | Block testbenches of the bias and the LO buffer |
 | `nipmeas/` | Measurement code: raw-file reader and figure functions |
 | `gmid/` | gm/ID sweep script, its tables and plot |
