@@ -14,11 +14,11 @@ nipreuse selftest bench: loopback self-test run by the sequencer's RTL
 
 * Conditions
 * A 100 ps step limit gave the decisions of a 50 ps run at tt, with margins
-* within 0.7 mV, in 80% of its CPU time. The run also covers a sequence with
-* READY_CYCLES of 20 and FORGET_CYCLES of 28, which ends at 9.9 us.
+* within 0.7 mV, in 80% of its CPU time. The sequence ends at 7.16 us with
+* the sequencer's wait counts.
 .param tone=0.2
 .param v0=0 tramp=100n
-.param step=100p stop=10u
+.param step=100p stop=7.3u
 .include benches/circuit.sp
 
 * Tester tone, 905 MHz from 50 ohm per side

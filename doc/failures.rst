@@ -250,21 +250,23 @@ detector and the attenuator on the schematic.
    showed no signal at the RF pins. They now follow the kit's d g s b order.
 
 4.13 Loopback IF twice the design level
-   With the loop closed the selftest bench reads 84 to 116 mV peak
+   With the loop closed the selftest bench read 84 to 116 mV peak
    differential at the IF pins over the corners, against 50 mV. The tap
-   table divides 50 mV by the code's gain to get the level at each RF pin,
-   so the differential RF level, and the IF, are twice the target. No fix
-   is made yet. Strings of about 1.45, 3.03 and 6.19 kohm would halve the
-   level, and the row stands in the pending list.
+   table divided 50 mV by the code's gain to get the level at each RF pin,
+   but the two pins carry it in antiphase, so the differential RF level,
+   and the IF, were twice the target. The strings are now 1444, 3029 and
+   6193 ohm, for 6.3, 3.1 and 1.6 mV at each pin, and the bench reads 46 to
+   60 mV at tt, ss_hot and ss_cold (selftest bench, extracted core).
 
-4.14 Hold slower to forget than the sequencer waits
-   With the sequencer's FORGET_CYCLES of 12 (1.2 us) the selftest bench
-   returned pass_mask = 4 at tt, because the hold stayed 2.1 and 6.6 mV
-   above the reference at the absent strobes of codes 1 and 0. The hold
-   needs 1.25 us at tt and 2.14 us at ss_cold to forget the IF of 4.13. The
-   sequencer's waits are not changed here. FORGET_CYCLES = 28 and
-   READY_CYCLES = 20 are recommended, and the row stands in the pending
-   list.
+4.14 Hold slower to forget than the sequencer waited
+   With FORGET_CYCLES of 12 (1.2 us) the selftest bench returned
+   pass_mask = 4 at tt, because the hold, charged by the IF of 4.13, stayed
+   2.1 and 6.6 mV above the reference at the absent strobes of codes 1 and
+   0. It needed 1.25 us at tt and 2.14 us at ss_cold to forget that tone.
+   With the loopback level corrected it needs 0.45 us at tt, 0.60 us at
+   ss_hot and 0.92 us at ss_cold, and the detector is ready 1.46 us after
+   test at ss_cold. The sequencer now waits 20 cycles for ready, 14 to
+   forget and 4 to attack (slowest attack 81 ns at ss_hot).
 
 5 Layout
 --------

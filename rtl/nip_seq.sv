@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module nip_seq #(
-    parameter int READY_CYCLES  = 16,  // detector ready timer (1.4 us at most) and IF settling
-    parameter int FORGET_CYCLES = 12,  // hold droop after a present tone
-    parameter int ATTACK_CYCLES = 4    // hold charge and AC coupling after the tap closes
+    parameter int READY_CYCLES  = 20,  // detector ready timer, 1.46 us at ss_cold, and IF settling
+    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.92 us at ss_cold
+    parameter int ATTACK_CYCLES = 4    // hold charge after the tap closes, 81 ns at ss_hot
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       reset,          // synchronous, active high

@@ -7,27 +7,29 @@
 * Tap table
 * Each entry is the string resistance from tp (tn) to the switch of one code.
 * With the switch closed the string and the 50 ohm termination form a divider,
-*   V_k = V_S x R_T / (R_S + R_k + R_ON + R_T),   V_k = 50 mV / G_k,
+*   V_k = V_S x R_T / (R_S + R_k + R_ON + R_T),   2 V_k = 50 mV / G_k,
 * so R_k = R_T x V_S / V_k - R_T - R_S - R_ON, with V_S = 200 mV (open
-* circuit), R_S = R_T = 50 ohm and R_ON = 48 ohm. G_k is the code's nominal
-* conversion gain: 12, 18 and 24 dB give 12.6, 6.3 and 3.2 mV at the RF pins.
-.param string0 = 650
-.param string1 = 1440
-.param string2 = 3020
+* circuit), R_S = R_T = 50 ohm and R_ON = 48 ohm. V_k is the level at each
+* RF pin, and the two pins in antiphase carry 2 V_k differentially, which
+* the code's nominal conversion gain G_k turns into 50 mV at the IF pins:
+* 12, 18 and 24 dB give 6.3, 3.1 and 1.6 mV at each RF pin.
+.param string0 = 1444
+.param string1 = 3029
+.param string2 = 6193
 
 * Strings
 * Segments are w=2, 200.6 ohm of head plus 162.3 ohm/um of body. The termination is
 * res_high_po too, so the divider ratio holds within 2 percent over the corners.
-xseg0_p tp     tap0_p vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 650 ohm to the g0 tap
-xseg1_p tap0_p tap1_p vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 790 ohm on to the g1 tap
-xseg2_p tap1_p tap2_p vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 1580 ohm on to the g2 tap
-xseg0_n tn     tap0_n vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 650 ohm to the g0 tap
-xseg1_n tap0_n tap1_n vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 790 ohm on to the g1 tap
-xseg2_n tap1_n tap2_n vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 1580 ohm on to the g2 tap
+xseg0_p tp     tap0_p vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 1444 ohm to the g0 tap
+xseg1_p tap0_p tap1_p vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 1585 ohm on to the g1 tap
+xseg2_p tap1_p tap2_p vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 3164 ohm on to the g2 tap
+xseg0_n tn     tap0_n vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 1444 ohm to the g0 tap
+xseg1_n tap0_n tap1_n vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 1585 ohm on to the g1 tap
+xseg2_n tap1_n tap2_n vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 3164 ohm on to the g2 tap
 
 * Pass switches
 * The narrow drain strips face the RF pins to keep the off capacitance there low.
-xpass0_p rfp select0 tap0_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ R_ON 48 ohm at VGS 1.8 V, 7% of the lowest tap
+xpass0_p rfp select0 tap0_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ R_ON 48 ohm at VGS 1.8 V, 3% of the lowest tap
 xpass1_p rfp select1 tap1_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p
 xpass2_p rfp select2 tap2_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p
 xpass0_n rfn select0 tap0_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module nip_seq_harness #(
-    parameter int  READY_CYCLES    = 16,
-    parameter int  FORGET_CYCLES   = 12,
+    parameter int  READY_CYCLES    = 20,
+    parameter int  FORGET_CYCLES   = 14,
     parameter int  ATTACK_CYCLES   = 4,
     parameter int  SEQUENCE_CYCLES = 100,  // 10 us
     parameter real CLOCK_NS        = 100.0
