@@ -100,7 +100,7 @@ selftest-toneoff: layout build/nip_seq.vvp
 		|| { echo "selftest-toneoff: the mask is not 0" >&2; exit 1; }
 
 # Crossings outside CI, two runs at a time (build/crossings/)
-crossings: layout
+crossings: layout build/nip_seq.vvp
 	TMPDIR=/tmp $(PYTHON) benches/crossings.py build/crossings
 
 # ---------------------------------------------------------------------------

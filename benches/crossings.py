@@ -34,6 +34,7 @@ RUN_TIMEOUT = 1800
 # The trip bench runs on its nominal draw: its row's mismatch samples belong
 # to the locked corners.
 BENCHES = {
+    "selftest":    [],
     "gain":        [],
     "trip":        ["--samples", "0"],
     "cmfb":        [],
@@ -44,6 +45,9 @@ BENCHES = {
 _SUMMARY_ITEM = re.compile(
     r"^([A-Za-z_][\w.]*)=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
     r"(?:\.\.([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?))?$")
+
+
+_SHORTENED = re.compile(r"^(.*\S) and \d+ more$")
 
 
 class RunError(Exception):
@@ -66,7 +70,14 @@ def parse_summary(text, bench, corner):
     if len(lines) != 1:
         raise RunError(f"{bench} at {corner}: {len(lines)} summary lines, not 1")
     figures = {}
-    for item in lines[0][len(head):].split(", "):
+    items = lines[0][len(head):].split(", ")
+
+    # signoff shortens a long summary to its first figures and "and N more",
+    # so the last item may carry that tail; the figures it hides are absent.
+    shortened = _SHORTENED.match(items[-1])
+    if shortened:
+        items[-1] = shortened.group(1)
+    for item in items:
         match = _SUMMARY_ITEM.match(item.strip())
         if not match:
             raise RunError(f"{bench} at {corner}: cannot read {item.strip()!r} as a figure")
@@ -156,8 +167,9 @@ REQUIREMENTS = [
     Requirement("nip_core, nip_quad", "gain", "cm_drift_mv", "mV", "gain definition",
                 least=-12, most=12),
     Requirement("nip_det", "trip", "trip_db", "dB", LOCKED, least=-3, most=3),
+    Requirement("nip_atten, nip_det, nip_seq", "selftest", "pass_mask", "", LOCKED, least=7, most=7),
 ]
-UNBENCHED = [("nip_atten", "no bench of its own yet")]
+UNBENCHED = []
 
 
 # ---------------------------------------------------------------------------

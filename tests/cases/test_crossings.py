@@ -28,12 +28,19 @@ def test_summary_values_and_ranges():
     assert crossings.netlist_note(SUMMARY) == "Schematic of nip_bias, nip_det"
 
 
+def test_shortened_summary_keeps_the_figures_shown():
+    text = "bench_x ss_low_rc: pass_mask=7, margin_mv=73.256 and 1 more\n"
+    figures = crossings.parse_summary(text, "bench_x", "ss_low_rc")
+    assert figures == {"pass_mask": (7.0, 7.0), "margin_mv": (73.256, 73.256)}
+
+
 @pytest.mark.parametrize("text", [
     "",
     "bench_x ff_high_rc: trip_db=0.3\n",
     "bench_x ss_low_rc: trip_db=0.3\nbench_x ss_low_rc: trip_db=0.4\n",
     "bench_x ss_low_rc: trip_db=nan\n",
     "bench_x ss_low_rc: trip_db=0.3, gain\n",
+    "bench_x ss_low_rc: trip_db=0.3 and more\n",
     "bench_x ss_low_rc: no line 'name = number' was printed\n",
 ])
 def test_summary_missing_or_garbled_fails(text):
