@@ -43,8 +43,8 @@ xdet    vdd 0 ifp ifn clk test ibdet ithr det nip_det
 cdet    det 0 10f
 
 * The comparator resolves a few hundred microvolts, which the default
-* tolerances do not hold through the strobe edge. With them a 1 ns step
-* limit gave the trip of a 0.2 ns one within 0.001 dB, in a quarter of the time.
+* tolerances do not hold through the strobe edge. With them a 2 ns step
+* limit gave the trip of a 0.2 ns one within 0.01 dB, in a tenth of the time.
 .options num_threads=1 reltol=1e-4 trtol=1
 
 .control
@@ -69,7 +69,7 @@ repeat 6
   let middle = sqrt(low * high)
   alterparam tone = $&middle
   reset
-  tran 0.1n 2.8u 0 1n
+  tran 0.1n 2.8u 0 2n
 
   * Decision at each strobe
   let decided = 0
