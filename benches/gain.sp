@@ -39,8 +39,11 @@ xrep4    copy_ifn copy_lbp copy_xn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad
 + @m.xrep1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrep3.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep4.msky130_fd_pr__nfet_01v8[vdsat]
 
+* Time step
+* A 40 ps step limit read 23.844 dB at tt against 23.808 dB at 20 ps, in
+* 55% of the CPU time; the LO edges set most steps either way.
 .control
-tran 20p 0.95u 0.5u
+tran 40p 0.95u 0.5u
 write gain.raw
 .endc
 

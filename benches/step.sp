@@ -25,11 +25,13 @@ nipreuse step bench: conversion gain at each gain code
 * Code sequence
 * One run starts at the top code and steps down a code after each 400 ns
 * window, so the 0.55 us of power-up is simulated once. Each change leaves
-* 100 ns for the IF to settle before the next window.
+* 100 ns for the IF to settle before the next window. At a 40 ps step
+* limit the gains read 0.01 to 0.03 dB above a 20 ps run at tt, and the
+* steps moved by 0.02 dB, in 53% of the CPU time.
 .control
 stop when time = 0.95u
 stop when time = 1.45u
-tran 20p 1.95u 0.5u
+tran 40p 1.95u 0.5u
 alter eg2 gain = 0
 alter eg1 gain = 1
 resume
