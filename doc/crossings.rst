@@ -100,9 +100,9 @@ point and budgets) apply where none does.
      - trip_db within +-3 dB
      - trip_error row
    * - nip_atten
-     - none
-     - not run
-     - listed (section 5.2)
+     - selftest
+     - pass_mask = 7, with the detector and the sequencer's RTL
+     - selftest row
 
 The conversion gain is defined after the bias has settled, so the IF common
 mode must not move across the gain window. The gain bench prints the drift
@@ -126,16 +126,16 @@ The target runs two simulations at a time and keeps each run's printed
 figures in ``build/crossings/BENCH.CROSSING.log`` and the table in
 ``build/crossings/table.md``. A figure that misses is marked MISS and
 recorded. The target exits non-zero when a run fails, times out, prints no
-figures, or leaves out a figure of the table. The 20 runs took 345 s of wall
-time (690 s of run time added over the runs), most of it in the gain and
-trip benches.
+figures, or leaves out a figure of the table. The 24 runs took 738 s of wall
+time, most of it in the four selftest runs (280 to 350 s each).
 
 4 Figures
 ---------
 
-The figures below come from ``make crossings`` at commit 7540e0a, with the
-slew-boosted CMFB amplifier and the gain window at 0.55 to 0.95 us. Every
-figure is from the schematic, and none is from an extracted layout.
+The figures below come from ``make crossings`` on the tree of commit
+65859e6, with the slew-boosted CMFB amplifier, the gain window at 0.55 to
+0.95 us at a 40 ps step, and the loopback taps of 1444, 3029 and 6193 ohm.
+Every figure is from the schematic, and none is from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -207,31 +207,38 @@ figure is from the schematic, and none is from an extracted layout.
    * - nip_core, nip_quad
      - gain_db
      - >= 20 dB
-     - 24.32
-     - 22.75
-     - 25.69
-     - 23.96
+     - 24.36
+     - 22.77
+     - 25.71
+     - 23.97
    * - nip_core, nip_quad
      - switch_margin_v
      - > 0 V
-     - 0.354
-     - 0.224
-     - 0.381
-     - 0.249
+     - 0.342
+     - 0.226
+     - 0.385
+     - 0.255
    * - nip_core, nip_quad
      - cm_drift_mv
      - -12 to +12 mV
-     - +0.43
-     - +0.09
-     - +0.38
-     - -0.80
+     - -1.58
+     - -0.55
+     - +1.32
+     - -0.76
    * - nip_det
      - trip_db
      - -3 to +3 dB
-     - +0.31
-     - +0.41
-     - -0.26
-     - -0.19
+     - +0.33
+     - +0.52
+     - -0.29
+     - -0.12
+   * - nip_atten, nip_det, nip_seq
+     - pass_mask
+     - = 7
+     - 7
+     - 7
+     - 7
+     - 7
 
 A start-up of 0 means that the bias current was within 1% of its final value
 before the supply passed 1.62 V, which the bench reports as 0. A copy of the
@@ -243,8 +250,7 @@ the overshoot of the buffer's edges at the quad's gates.
 -------------------------
 
 Every block works at every crossing, and every locked row and architecture
-budget in the table holds. No block was mended for a crossing, and one
-block has no bench.
+budget in the table holds. No block was mended for a crossing.
 
 5.1 IF common mode moving in the gain window at ff_high_rc (mended)
    The first run of the target, at commit 36f102e, had the gain window at
@@ -257,6 +263,7 @@ block has no bench.
    mode before the window at every crossing, and the drift is now -0.80 mV
    at ff_high_rc.
 
-5.2 Attenuator without a bench
-   nip_atten has no bench of its own. The loopback bench will cover it at
-   the crossings once it exists, and the pending list keeps it.
+5.2 Attenuator covered by the loopback bench
+   nip_atten has no bench of its own. Earlier runs listed it; the selftest
+   bench now covers it with the detector and the sequencer, and returned
+   pass_mask = 7 at the four crossings.
