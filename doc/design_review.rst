@@ -33,10 +33,11 @@ column says whether the covering test exists in the project now.
        loopback puts 50 mV there at every code. The preamp has about 20 dB.
      - trip bench (trip_error row) and selftest bench
      - trip bench runs at every corner with 8 mismatch samples. The
-       selftest bench measures the IF with the loop closed at 84 to 116 mV
-       peak differential (every corner), about twice the plan's 50 mV,
-       because the tap table sets the single-ended level at the RF pins to
-       50 mV / G_k. This is open and stands in the pending list.
+       selftest bench first measured 84 to 116 mV at the IF with the loop
+       closed, because the tap table set the single-ended level at the RF
+       pins to 50 mV / G_k. With the taps corrected (design failure 4.13) it
+       reads 42 to 60 mV at the five corners (selftest bench at commit
+       c7523fe) and returns pass_mask = 7 at each.
    * - DR2
      - At 1.98 V the supply passes 1.62 V at 8.18 us and the IF common mode
        follows the ramp to 9.92 us, so a 1 us start-up budget is impossible.
@@ -96,13 +97,13 @@ column says whether the covering test exists in the project now.
        each code's absent strobe comes before its present strobe. The
        planted logic fault, which passes a code on either strobe, makes
        logic_bench read six failed checks in a patched copy. The selftest
-       bench is not built yet and stands in the pending list.
-       The selftest bench strobes each code with the loop open and closed
-       and prints the comparator's margin at every strobe. With the tester
-       tone off it returns pass_mask = 0 (make selftest-toneoff, tt).
-       With the sequencer's own wait counts it returns 4 at tt, because the
-       hold needs 1.21 to 2.14 us to forget the tone against a wait of
-       1.2 us, and the pending list keeps the row.
+       bench strobes each code with the loop open and closed and prints the
+       comparator's margin at every strobe. With the tester tone off it
+       returned pass_mask = 0 (make selftest-toneoff, tt, before the taps
+       were corrected). Its first run returned 4 at tt, because the hold
+       forgot the doubled loopback tone more slowly than the sequencer
+       waited (design failure 4.14); with the taps and the waits corrected
+       it returns 7 at every corner.
 
 1.1 Review of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
