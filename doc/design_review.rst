@@ -208,15 +208,16 @@ a review of its own.
        exceeds its 20-minute target.
    * - Model IM3 from g3 and the quad's current headroom
      - IIP3 from the third-order term of the current that enters the quad,
-       with the quad held and its source nodes free; the transconductor's
-       own series is printed beside it
+       with the quad held and its source nodes free, read from two-tone IM3
+       at 905 MHz; the transconductor's own series is printed beside it
      - The transconductor alone gives +11 to +14 dBm, 20 dB above the iip3
-       bench (failure 8.5).
+       bench (failure 8.5). The two-tone term gives -12.7 to -10.3 dBm,
+       1.2 dB below the iip3 bench at tt (failure 8.7).
    * - eta about 0.85
      - 0.75 to 0.82 over the corners (model bench)
      - The source nodes of the quad carry the drains of both transconductors.
    * - Model bench of 20 CPU minutes over five corners, with three
        transistor gains a corner
-     - 149 to 193 s a corner, with one transient that steps the code down
+     - 143 to 173 s a corner, with one transient that steps the code down
        after each window
      - Three runs of 0.95 us at 20 ps take 310 s a corner (failure 8.6).

@@ -398,3 +398,27 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    (23.811, 18.017 and 12.180 dB at tt), and with 100 ns 0.028, 0.033 and
    0.030 dB. The bench leaves 100 ns. Steps of 40 ps and 50 ps took 122 s and
    118 s, because the LO edges set most steps, so the bench keeps 40 ps.
+
+8.7 Third harmonic misread the quad's two-tone IM3
+   The third-order term of the current that enters the quad was read from
+   the 2.7 GHz harmonic of one -30 dBm tone, and gave IIP3 = -14.0 dBm at
+   tt and -15.2 dBm at ss_cold, below the stretch limit of -15 dBm, against
+   -10.4 dBm from the iip3 bench at tt. The quad's source nodes and the
+   coupling networks give the nonlinearity memory, so the cubic term at 3f
+   is not the one that makes IM3 at 2 f1 - f2. The block bench now drives
+   two tones of equal power at 910 and 915 MHz (-40 and -35 dBm per tone,
+   the iip3 bench's levels) with the quad held, and reads the current at
+   905 and 910 MHz over the last 200 ns of each run (181, 182 and 183
+   periods). b3 comes from I(905 MHz) = (3/4) b3 A^3 at -40 dBm, b1 is the
+   910 MHz term less the cubic's (9/4) b3 A^3, and the IM3 slope between
+   the two levels must lie within 0.5 of 3. At tt the model reads -11.57
+   dBm with a slope of 3.12, 1.2 dB below the iip3 bench, and -11.88 dBm
+   from the -35 dBm run alone. ss_hot, ff_cold, ss_cold and ff_hot read
+   -12.34, -10.38, -12.65 and -10.32 dBm (slopes 3.10 to 3.18), and the
+   command takes 143 to 173 s of CPU a corner. At -35 and -30 dBm the slope
+   was 3.35 and b3 rose by 22%, so the upper level was lowered to the iip3
+   bench's. Steps of 10, 20 and 40 ps gave -11.563, -11.571 and -11.594 dBm
+   and a window from 125 to 325 ns gave -11.573 dBm, so the bench runs at
+   20 ps (35 s) after 25 ns of settling. The remaining 1.2 dB has not been
+   traced. The held quad leaves out the LO switching and the CMFB loop's
+   response at the 5 MHz envelope.

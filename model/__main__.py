@@ -34,6 +34,9 @@ WINDOWS = {2: 0.55e-6, 1: 1.05e-6, 0: 1.55e-6}
 # IM3 is quoted at the iip3 bench's lower tone level
 IM3_TONE_DBM = -40.0
 
+# The two-tone levels must lie in the cubic region
+SLOPE_TOLERANCE = 0.5
+
 # Settings of signoff's own runs
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -127,7 +130,7 @@ def simulate(folder, header, netlist):
 def evaluate(runs, vdd):
     """Return the figures, in print order, as (name, value) pairs."""
     transconductor = blocks.taylor(runs["taylor1"] / "taylor_short.raw", "i(vshortp)", "i(vshortn)", -1)
-    quad_series = blocks.taylor(runs["taylor1"] / "taylor_quad.raw", "i(vquadp)", "i(vquadn)", 1)
+    lower, upper = blocks.two_tone(runs["taylor1"] / "taylor_twotone.raw", "i(vquadp)", "i(vquadn)", 1, 2)
     states = [blocks.state(runs[f"state{index}"], "state") for index in (1, 0)]
     transistor, drifts = blocks.transistor_gains(runs["convert"] / "convert.raw", WINDOWS, vdd)
 
@@ -150,10 +153,18 @@ def evaluate(runs, vdd):
     figures += [("gain_error_db", abs(gains[code] - transistor[code])) for code in blocks.CODES]
 
     # Intermodulation, from the current that enters the quad
+    slope = equations.im3_slope(lower.tone_dbm, lower.im3, upper.tone_dbm, upper.im3)
+    if abs(slope - 3.0) > SLOPE_TOLERANCE:
+        raise ValueError(f"IM3 slope of {slope:.3g} between {lower.tone_dbm:.3g} and {upper.tone_dbm:.3g} dBm "
+                         "is not cubic")
     figures += [("transconductor_iip3_dbm", equations.iip3_dbm(transconductor.a1, transconductor.a3)),
-                ("quad_b3_magnitude_ms_per_v2", abs(quad_series.a3) * 1e3),
-                ("model_im3_dbc", equations.im3_dbc(quad_series.a1, quad_series.a3, IM3_TONE_DBM)),
-                ("iip3_dbm", equations.iip3_dbm(quad_series.a1, quad_series.a3))]
+                ("quad_b1_ms", abs(lower.b1) * 1e3),
+                ("quad_b3_magnitude_ms_per_v2", abs(lower.b3) * 1e3),
+                ("quad_b3_upper_level_ms_per_v2", abs(upper.b3) * 1e3),
+                ("im3_slope", slope),
+                ("iip3_upper_level_dbm", equations.iip3_dbm(upper.b1, upper.b3)),
+                ("model_im3_dbc", equations.im3_dbc(lower.b1, lower.b3, IM3_TONE_DBM)),
+                ("iip3_dbm", equations.iip3_dbm(lower.b1, lower.b3))]
 
     # DSB noise figure at the top code, switch states averaged
     factors = []

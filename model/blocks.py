@@ -20,6 +20,10 @@ F_IMAGE = 895e6
 F_IF = 5e6
 F_LO = 900e6
 WINDOW = 400e-9
+F_LOWER_TONE = 910e6
+F_UPPER_TONE = 915e6
+F_IM3 = 2 * F_LOWER_TONE - F_UPPER_TONE
+TWO_TONE_WINDOW = 200e-9
 DRIFT_SPAN = 45 / F_LO
 TAYLOR_PERIODS = 5
 
@@ -38,6 +42,16 @@ class Taylor:
     a1: complex
     a2: complex
     a3: complex
+
+
+@dataclasses.dataclass
+class TwoTone:
+    """Small-signal and third-order terms from one two-tone level."""
+
+    tone_dbm: float                 # available power per tone, from the pins
+    b1: complex
+    b3: complex
+    im3: float                      # |I(2 f1 - f2)|, A
 
 
 @dataclasses.dataclass
@@ -92,6 +106,28 @@ def taylor(path, positive, negative, sign):
     current = sign * (rawfile.vector(plot, positive) - rawfile.vector(plot, negative))
     harmonics = [signals.tone(time, current, n * F_RF, start, stop) for n in (1, 2, 3)]
     return Taylor(*equations.taylor_coefficients(signals.tone(time, voltage, F_RF, start, stop), *harmonics))
+
+
+def two_tone(path, positive, negative, sign, levels):
+    """b1 and b3 of sign x (i(positive) - i(negative)) at each two-tone level.
+
+    Each transient plot is one level, and its last 200 ns are read at the
+    lower tone, the upper tone and the lower IM3 product.
+    """
+    series = []
+    for plot in _plots(path, "transient", levels):
+        time = rawfile.vector(plot, "time")
+        stop = time[-1]
+        start = stop - TWO_TONE_WINDOW
+        voltage = rawfile.vector(plot, "rfp") - rawfile.vector(plot, "rfn")
+        current = sign * (rawfile.vector(plot, positive) - rawfile.vector(plot, negative))
+        lower = signals.tone(time, voltage, F_LOWER_TONE, start, stop)
+        upper = signals.tone(time, voltage, F_UPPER_TONE, start, stop)
+        im3 = signals.tone(time, current, F_IM3, start, stop)
+        b1, b3 = equations.two_tone_coefficients(lower, upper, signals.tone(time, current, F_LOWER_TONE, start, stop), im3)
+        tone_dbm = equations.dbm_of_peak(math.sqrt(abs(lower) * abs(upper)))
+        series.append(TwoTone(tone_dbm, b1, b3, abs(im3)))
+    return series
 
 
 # ---------------------------------------------------------------------------

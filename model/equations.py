@@ -78,6 +78,29 @@ def taylor_coefficients(voltage, current_1, current_2, current_3):
     return a1, a2, a3
 
 
+def two_tone_coefficients(lower, upper, current_lower, current_im3):
+    """Return (b1, b3) from two tones and their lower IM3 product.
+
+    For v = Re(V1 e^{jw1t}) + Re(V2 e^{jw2t}) into i = b1 v + b2 v^2 + b3 v^3,
+    with w1 the lower tone,
+
+        I(2w1 - w2) = (3/4) b3 V1^2 conj(V2)
+        I(w1)       = b1 V1 + b3 ((3/4) |V1|^2 + (3/2) |V2|^2) V1
+
+    and b2 reaches neither frequency. b1 is the small-signal term, with the
+    cubic's share of the fundamental taken out. A nonlinearity with memory
+    gives different b3 at 3w and at 2w1 - w2, so IM3 is read where it falls.
+    """
+    lower = complex(_finite("lower tone phasor", lower))
+    upper = complex(_finite("upper tone phasor", upper))
+    if lower == 0 or upper == 0:
+        raise ValueError("a tone phasor is zero")
+    b3 = complex(_finite("IM3 product", current_im3)) / (0.75 * lower ** 2 * upper.conjugate())
+    compression = b3 * (0.75 * abs(lower) ** 2 + 1.5 * abs(upper) ** 2)
+    b1 = complex(_finite("fundamental", current_lower)) / lower - compression
+    return b1, b3
+
+
 # ---------------------------------------------------------------------------
 # Gain
 # ---------------------------------------------------------------------------
@@ -124,6 +147,14 @@ def im3_dbc(a1, a3, p_tone_dbm):
     """IM3 of two equal tones against one tone's fundamental, in dB."""
     peak = peak_of_dbm(p_tone_dbm)
     return db(0.75 * abs(_finite("a3", a3)) * peak ** 2 / abs(_finite("a1", a1)))
+
+
+def im3_slope(p_lower_dbm, im3_lower, p_upper_dbm, im3_upper):
+    """Slope of the IM3 product against the tone power in dB/dB, 3 for a cubic."""
+    span = _finite("upper tone power", p_upper_dbm) - _finite("lower tone power", p_lower_dbm)
+    if not abs(span) > 0:
+        raise ValueError("the two tone powers are equal")
+    return (db(abs(_finite("upper IM3", im3_upper))) - db(abs(_finite("lower IM3", im3_lower)))) / span
 
 
 # ---------------------------------------------------------------------------

@@ -40,8 +40,12 @@ rlbn   lbnd  lbn   {state ? rlow : rhigh}
 * The port's resistors are noiseless: the model adds the source noise at 290 K.
 vrfp   srcp  0     dc 0 ac 0.5  sin(0 0 905e6)
 vrfn   srcn  0     dc 0 ac -0.5 sin(0 0 905e6)
-rrfp   srcp  rfp   50 noisy=0
-rrfn   srcn  rfn   50 noisy=0
+
+* Second tone, off unless a two-tone run sets it
+vtonep tonep srcp  dc 0 sin(0 0 915e6)
+vtonen tonen srcn  dc 0 sin(0 0 915e6)
+rrfp   tonep rfp   50 noisy=0
+rrfn   tonen rfn   50 noisy=0
 
 * IF load and test current, 1 A differential in the load runs
 * The bench load is noiseless, as a receiver's next stage is not the mixer's.

@@ -1,15 +1,20 @@
 nipreuse model bench: Taylor series of the transconductor and the quad current
 * ---------------------------------------------------------------------------
-* taylor.sp   harmonics of one RF tone with the quad held
+* taylor.sp   one tone for the transconductor, two for the quad
 * ---------------------------------------------------------------------------
 
 * Conditions
-* Each run lasts ten RF periods and the last five are kept. The first tone
-* (-20 dBm, 44.7 mV peak differential at the pins) runs with the quad's
-* source nodes held still, for the transconductor alone, and the second
-* (-30 dBm) with them free, for the current that enters the quad. The
-* transconductor is so linear that its third harmonic at -30 dBm is below
-* the simulator's noise.
+* The transconductor's tone (-20 dBm, 44.7 mV peak differential at the
+* pins) runs for ten RF periods with the quad's source nodes held still, and
+* the last five are kept. The transconductor is so linear that its third
+* harmonic at -30 dBm is below the simulator's noise.
+*
+* The quad current is read with the source nodes free, from two tones of
+* equal power at 910 and 915 MHz, at -40 and then -35 dBm per tone, the
+* iip3 bench's levels. Each run keeps its last 200 ns, after 25 ns of
+* settling, a whole number of periods at 905, 910 and 915 MHz (181, 182 and
+* 183). A 20 ps step reads IIP3 within 0.01 dB of a 10 ps step in half the
+* time.
 .param state=1
 .include benches/model/held.sp
 
@@ -17,17 +22,28 @@ nipreuse model bench: Taylor series of the transconductor and the quad current
 .save v(rfp) v(rfn) i(vshortp) i(vshortn) i(vquadp) i(vquadn)
 
 .control
+* Transconductor, one tone
 alter @vrfp[sin] = [ 0 0.0447 905e6 ]
 alter @vrfn[sin] = [ 0 -0.0447 905e6 ]
 tran 5p 11.05n 5n
 write taylor_short.raw
 
+* Quad current, two tones at each level
+set appendwrite
 alter cshortp 1e-18
 alter cshortn 1e-18
-alter @vrfp[sin] = [ 0 0.01414 905e6 ]
-alter @vrfn[sin] = [ 0 -0.01414 905e6 ]
-tran 5p 11.05n 5n
-write taylor_quad.raw
+alter @vrfp[sin] = [ 0 0.004472 910e6 ]
+alter @vrfn[sin] = [ 0 -0.004472 910e6 ]
+alter @vtonep[sin] = [ 0 0.004472 915e6 ]
+alter @vtonen[sin] = [ 0 -0.004472 915e6 ]
+tran 20p 225n 20n
+write taylor_twotone.raw
+alter @vrfp[sin] = [ 0 0.007952 910e6 ]
+alter @vrfn[sin] = [ 0 -0.007952 910e6 ]
+alter @vtonep[sin] = [ 0 0.007952 915e6 ]
+alter @vtonen[sin] = [ 0 -0.007952 915e6 ]
+tran 20p 225n 20n
+write taylor_twotone.raw
 .endc
 
 .end

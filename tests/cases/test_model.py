@@ -66,6 +66,84 @@ def test_im3_meets_the_fundamental_at_iip3():
     assert p_iip3 == pytest.approx(equations.iip3_dbm(15e-3, -2.0), abs=1e-9)
 
 
+# Two-tone intermodulation
+
+LOWER, UPPER = 910e6, 915e6
+
+
+def two_tone_record(peak, b1, b2, b3, step=20e-12, stop=225e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    voltage = (peak * np.cos(2 * np.pi * LOWER * time + 0.3)
+               + peak * np.cos(2 * np.pi * UPPER * time - 1.1))
+    current = b1 * voltage + b2 * voltage ** 2 + b3 * voltage ** 3
+    return time, voltage, current
+
+
+def write_transients(path, records):
+    names = ["time", "v(rfp)", "v(rfn)", "i(vquadp)", "i(vquadn)"]
+    text = []
+    for time, voltage, current in records:
+        text += ["Title: two tones", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+                 f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
+        text += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+        text.append("Values:")
+        for index, row in enumerate(zip(time, voltage / 2, -voltage / 2, current / 2, -current / 2)):
+            text.append(f"{index}\t" + "\n\t".join(f"{value:.15e}" for value in row))
+    path.write_text("\n".join(text) + "\n")
+
+
+def test_two_tones_return_their_coefficients():
+    time, voltage, current = two_tone_record(4.472e-3, 12e-3, 5e-3, -1.2, step=5e-12)
+    start, stop = 25e-9, 225e-9
+    tones = [signals.tone(time, voltage, frequency, start, stop) for frequency in (LOWER, UPPER)]
+    fundamental = signals.tone(time, current, LOWER, start, stop)
+    im3 = signals.tone(time, current, 2 * LOWER - UPPER, start, stop)
+    b1, b3 = equations.two_tone_coefficients(*tones, fundamental, im3)
+    assert b1 == pytest.approx(12e-3, rel=1e-4)
+    assert b3 == pytest.approx(-1.2, rel=1e-3)
+
+
+def test_two_tone_file_gives_the_known_iip3(tmp_path):
+    # A_IIP3 = sqrt(4/3 x 12 mS / 1.2 S) = 0.11547 V, P = 0.013333 / 200 W = -11.761 dBm
+    records = [two_tone_record(equations.peak_of_dbm(level), 12e-3, 5e-3, -1.2, step=10e-12)
+               for level in (-40.0, -35.0)]
+    write_transients(tmp_path / "twotone.raw", records)
+    lower, upper = blocks.two_tone(tmp_path / "twotone.raw", "i(vquadp)", "i(vquadn)", 1, 2)
+    assert lower.tone_dbm == pytest.approx(-40.0, abs=0.02)
+    assert upper.tone_dbm == pytest.approx(-35.0, abs=0.02)
+    for level in (lower, upper):
+        assert equations.iip3_dbm(level.b1, level.b3) == pytest.approx(-11.761, abs=0.01)
+    assert equations.im3_slope(lower.tone_dbm, lower.im3, upper.tone_dbm, upper.im3) == pytest.approx(3.0, abs=1e-3)
+
+
+def test_two_tone_file_missing_a_level_fails(tmp_path):
+    write_transients(tmp_path / "twotone.raw", [two_tone_record(equations.peak_of_dbm(-40.0), 12e-3, 0.0, -1.2)])
+    with pytest.raises(RawFileError, match="1 plots, not 2"):
+        blocks.two_tone(tmp_path / "twotone.raw", "i(vquadp)", "i(vquadn)", 1, 2)
+
+
+def test_two_tone_window_must_be_coherent(tmp_path):
+    record = two_tone_record(equations.peak_of_dbm(-40.0), 12e-3, 0.0, -1.2, stop=150e-9)
+    write_transients(tmp_path / "twotone.raw", [record])
+    with pytest.raises(ValueError, match="not inside the record"):
+        blocks.two_tone(tmp_path / "twotone.raw", "i(vquadp)", "i(vquadn)", 1, 1)
+
+
+@pytest.mark.parametrize("lower, upper, fundamental, im3", [
+    (0.0, 4e-3, 5e-5, 1e-7),
+    (4e-3, 4e-3, None, 1e-7),
+    (4e-3, float("nan"), 5e-5, 1e-7),
+])
+def test_two_tone_rejects_missing_or_garbled_inputs(lower, upper, fundamental, im3):
+    with pytest.raises(ValueError):
+        equations.two_tone_coefficients(lower, upper, fundamental, im3)
+
+
+def test_im3_slope_rejects_equal_levels():
+    with pytest.raises(ValueError):
+        equations.im3_slope(-40.0, 1e-7, -40.0, 2e-7)
+
+
 def test_power_and_peak_are_inverse():
     assert equations.peak_of_dbm(-40.0) == pytest.approx(4.4721e-3, rel=1e-4)
     assert equations.dbm_of_peak(equations.peak_of_dbm(-17.3)) == pytest.approx(-17.3, abs=1e-12)

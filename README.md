@@ -155,7 +155,7 @@ listed below.
 | offset | 40 | 0.65 us at 50 ps | 43 s (KLU), 48 s (default solver) |
 | idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot, default solver) |
 | cmfb | 5 | .ac, 4 runs | 3 s |
-| model | 5 | 1.95 us at 40 ps, and block .ac, .noise and 3 short transients | 162 s (whole command, both runs) |
+| model | 5 | 1.95 us at 40 ps, and block .ac, .noise, a short transient and 2 x 225 ns two-tone transients at 20 ps | 143 to 173 s (whole command, both runs) |
 
 ## Model
 
@@ -178,9 +178,13 @@ resistance included:
     F_DSB = [(pi^2/8) G^2 (S_lower + S_upper + 2 S_src) + S_IF] / (2 G^2 S_src)
 
 IIP3 comes from the series b1 v + b2 v^2 + b3 v^3 of the current that enters
-the quad (source nodes free, -30 dBm), because the transconductor alone is
-far more linear (+11 to +14 dBm, printed as transconductor_iip3_dbm) than the
-circuit (design failure 8.5). The noise figure is an estimate from `.noise`
+the quad (source nodes free), because the transconductor alone is far more
+linear (+11 to +14 dBm, printed as transconductor_iip3_dbm) than the circuit
+(design failure 8.5). Two tones of equal power at 910 and 915 MHz drive the
+pins at -40 and -35 dBm per tone, and the current is read at 905 and 910 MHz
+over 200 ns, so b3 = I(905 MHz) / ((3/4) A^3) at -40 dBm and b1 is the
+910 MHz term less the cubic's (9/4) b3 A^3. The command fails when the IM3
+slope between the two levels is more than 0.5 from 3 (design failure 8.7). The noise figure is an estimate from `.noise`
 at the two switch-state operating points (default solver): the noise of the
 DUT ahead of the switches, referred to the source at 895 and 905 MHz, folds
 from every odd LO harmonic (pi^2/8), the noise behind the switches (load,
@@ -192,21 +196,21 @@ tt it reads 0.028, 0.033 and 0.030 dB above the step bench.
 
 The table lists the figures of `signoff sim signoff/nipreuse.toml model
 --corner C`, one corner at a time (`make model`), with the extracted core,
-at the commit that added the model. Gains are for codes 2, 1 and 0.
+at the commit that took IM3 from two tones. Gains are for codes 2, 1 and 0.
 
 | Corner | Model gain (dB) | Transistor gain (dB) | gain_error_db | nf_dsb_db | iip3_dbm | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 24.11, 18.10, 12.15 | 23.84, 18.05, 12.21 | 0.27, 0.05, 0.06 | 11.8 | -14.0 | 162 |
-| ss_hot | 24.08, 18.21, 12.35 | 23.98, 18.26, 12.47 | 0.10, 0.04, 0.12 | 12.5 | -14.3 | 149 |
-| ff_cold | 23.97, 17.95, 12.00 | 23.39, 17.72, 11.96 | 0.59, 0.23, 0.04 | 10.9 | -13.2 | 193 |
-| ss_cold | 24.90, 19.28, 13.61 | 24.69, 19.24, 13.69 | 0.21, 0.04, 0.08 | 10.3 | -15.2 | 165 |
-| ff_hot | 23.10, 17.13, 11.18 | 22.63, 16.95, 11.19 | 0.48, 0.18, 0.01 | 13.0 | -12.5 | 181 |
+| tt | 24.11, 18.11, 12.15 | 23.84, 18.03, 12.21 | 0.27, 0.08, 0.06 | 11.8 | -11.6 | 161 |
+| ss_hot | 24.08, 18.21, 12.35 | 23.98, 18.26, 12.47 | 0.10, 0.04, 0.12 | 12.5 | -12.3 | 151 |
+| ff_cold | 23.97, 17.95, 12.00 | 23.41, 17.73, 11.94 | 0.56, 0.22, 0.05 | 10.9 | -10.4 | 173 |
+| ss_cold | 24.90, 19.28, 13.61 | 24.67, 19.25, 13.69 | 0.23, 0.03, 0.08 | 10.3 | -12.7 | 143 |
+| ff_hot | 23.10, 17.12, 11.18 | 22.62, 16.97, 11.18 | 0.48, 0.16, 0.00 | 13.0 | -10.3 | 165 |
 
 CPU is the user time of the whole command (both simulations, which run side
-by side, and Python). The model's IIP3 misses the stretch limit of -15 dBm
-at ss_cold. The iip3 bench reads -10.4 dBm at tt, 3.6 dB above the model. The
-difference has not been traced. The model reads the third-order term from
-the third harmonic at 2.7 GHz in a static switch state, and the iip3 bench
+by side, and Python). The model's IIP3 meets the stretch limit of -15 dBm
+at every corner, with IM3 slopes of 3.09 to 3.18. The iip3 bench reads
+-10.4 dBm at tt, 1.2 dB above the model. The difference has not been traced.
+The model holds the quad in a static switch state, and the iip3 bench
 measures IM3 at 5 MHz with the LO switching and the two-tone envelope at
 5 MHz inside the CMFB loop's bandwidth. The gain error grows with the load of the code and is
 largest at the fast corners, which points at the quad's output conductance
