@@ -143,7 +143,10 @@ The table below keeps the three findings of that review in the same form.
        ss_hot and ss_cold and stays in the pending list (design failure
        1.12). The windows start at 0.55 us, and the largest drift across a
        window is 3.1 mV. CI took 1543 s, against 1751 s before, with the
-       drawn core, its checks and the fault runs added.
+       drawn core, its checks and the fault runs added. In the CI run of
+       commit ae7aeef, with the model, the selftest bench, the logic and
+       the flow added, the margin is 66.3 deg at the least, the largest
+       drift 3.9 mV, and CI took 1371 s.
    * - R2
      - Two-tone levels of -35 and -30 dBm per tone gave an IM3 slope of 3.54,
        because at -30 dBm the two-tone envelope reaches compression.
@@ -151,8 +154,8 @@ The table below keeps the three findings of that review in the same form.
      - The two-tone runs are at -40 and -35 dBm per tone, and the slope is
        still printed.
      - iip3 bench (iip3 row, im3_slope printed)
-     - In the CI run of commit fcae6dd the slope is 3.12 and the IIP3
-       -10.4 dBm at tt.
+     - In the CI runs of commits fcae6dd and ae7aeef the slope is 3.12
+       and the IIP3 -10.4 dBm at tt.
    * - R3
      - The gain bench read the quad's switch margin through device probes,
        which an extracted netlist does not have.
@@ -163,7 +166,8 @@ The table below keeps the three findings of that review in the same form.
        replica's saturation voltage.
      - gain bench (switch_margin_v printed), on the extracted core too
      - In the CI run of commit fcae6dd the gain bench prints the margin on
-       the extracted core at every corner, 0.26 V at the least (ff_hot).
+       the extracted core at every corner, 0.26 V at the least (ff_hot), and
+       0.27 V in the CI run of commit ae7aeef at a 40 ps step.
 
 2 Departures from the plan's budgets
 ------------------------------------
@@ -206,7 +210,7 @@ a review of its own.
    * - Common-mode step with the LO running in CI if it fits
      - make cmstep, outside CI
      - signoff runs only benches that a locked row reads, and CI already
-       exceeds its 20-minute target.
+       exceeds the project's 20-minute target (design failure 6.7).
    * - Model IM3 from g3 and the quad's current headroom
      - IIP3 from the third-order term of the current that enters the quad,
        with the quad held and its source nodes free, read from two-tone IM3
@@ -222,3 +226,13 @@ a review of its own.
      - 143 to 173 s a corner, with one transient that steps the code down
        after each window
      - Three runs of 0.95 us at 20 ps take 310 s a corner (failure 8.6).
+   * - Self-test sequence of at most 10 us, 30 CPU minutes over five corners
+     - 67 cycles of the 10 MHz tester clock (6.7 us), a 7.3 us run at a
+       100 ps step, 380 to 550 s a corner
+     - The waits come from the detector's timing in the selftest bench
+       (failure 4.14), and the 100 ps step gave the decisions of a 50 ps
+       run at tt.
+   * - Gain and step benches at 20 ps
+     - 40 ps, and the three codes of the step bench in one run
+     - Within 0.04 dB of 20 ps at tt in about half the CPU time, which CI's
+       30-minute aim needed with the model and the selftest bench added.

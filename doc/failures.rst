@@ -340,6 +340,21 @@ on the drawn core.
    The bench now reads det 10 ns before clk falls, which is 85 ns after the
    decision and just before the clock edge on which the sequencer reads it.
 
+6.7 CI over its 20-minute target
+   The project's own target for the whole of CI is 20 minutes on 8 cores.
+   Three attempts are recorded. Shorter windows from 0.55 us, KLU and a
+   faster CMFB gave 1543 s and 1684 s (CI runs of fcae6dd and 8ac9d1c).
+   With the model, the selftest bench, the logic and the flow added, the
+   trip bench at a 2 ns step with six halvings, the step bench in one run,
+   the gain and step benches at 40 ps and both circuit faults on the
+   typical-corner row, CI took 1371 s (run of ae7aeef). A 100 ps step for
+   the offset bench moved samples by up to 1 mV and was not taken, and one
+   for the start-up bench read 2.4 us (6.1). The start-up deck alone takes
+   about 10 minutes under load and, with the rows taken in the locked
+   file's order, starts about 10 minutes in, so the target is out of reach
+   without a shorter start-up run, which its definition does not allow. It
+   stays in the pending list.
+
 7 Sequencer
 -----------
 

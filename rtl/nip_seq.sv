@@ -7,7 +7,7 @@
 module nip_seq #(
     parameter int READY_CYCLES  = 20,  // detector ready timer, 1.46 us at ss_cold, and IF settling
     parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.92 us at ss_cold
-    parameter int ATTACK_CYCLES = 4    // hold charge after the tap closes, 81 ns at ss_hot
+    parameter int ATTACK_CYCLES = 4    // hold charge after the tap closes, 89 ns at ff_hot
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       reset,          // synchronous, active high

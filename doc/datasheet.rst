@@ -1,0 +1,595 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   nipreuse down-converter datasheet
+.. ---------------------------------------------------------------------------
+
+nipreuse 900 MHz down-converter
+===============================
+
+1 Description
+-------------
+
+The nipreuse down-converter translates a 905 MHz RF signal to a 5 MHz IF
+for a low-power 802.15.4 receiver on SKY130, from a single 1.8 V supply.
+Each side of the pseudo-differential input drives an NMOS and a stacked
+PMOS transconductor that share one bias current, so their RF currents add
+while only the NMOS current is drawn from the supply. A common-mode
+feedback (CMFB) loop on the PMOS gates leaves about a fifth of the current
+for a double-balanced NMOS switching quad, whose resistive load is therefore
+large for a given drop. The circuit gives 23.8 dB of conversion gain at the
+typical corner from 2.6 mA, including a self-biased LO buffer. Three gain
+codes step the gain by 6 dB. A loopback path, an attenuator from the tester
+pins into the RF pins and a peak detector on the IF pins, lets production
+test check each code without an RF probe, under the control of a
+synthesisable self-test sequencer.
+
+The block diagram below shows the signal path and the loopback path.
+
+.. code-block:: text
+
+                tp,tn (tester tone, 905 MHz)
+                    |
+               [nip_atten]--pass switch (loop & g[k])---+
+                                                        v
+    rfp,rfn ---+--[nip_gm: 2x50R term, AC coupling, gate bias, CMFB]
+                             | gnp gnn (NMOS gates)   gpp gpn (PMOS gates)
+                             v
+                    [nip_core: Mn+ Mn- Mp+ Mp- | quad M1..M4]
+                             |  drains of the quad = ifp, ifn
+    lop,lon --[nip_lobuf]-- lbp,lbn                 |
+                                             [nip_quad: R_L, C_L, gain shunts g0 g1]
+    [nip_bias] -> currents to gm, CMFB reference, detector
+                                                     +--> ifp, ifn
+                                                     +--> [nip_det] --> det
+                                      clk (strobe) -------^
+                                                             ^
+    [nip_seq: self-test sequencer] -- test loop g0 g1 g2 clk -+
+
+The circuit consists of the blocks below, each one SPICE subcircuit, and
+the sequencer in SystemVerilog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Cell
+     - Source
+     - Function
+   * - nip_bias
+     - spice/bias.sp
+     - Cascoded beta multiplier with start-up, mirror outputs and a
+       temperature-stable threshold current
+   * - nip_gm
+     - spice/gm.sp
+     - 100 ohm termination, AC coupling and gate bias of the
+       transconductors, CMFB amplifier with slew boost
+   * - nip_core
+     - spice/core.sp
+     - NMOS and PMOS transconductors and the switching quad, drawn as a
+       common-centroid core (layout/core.py)
+   * - nip_quad
+     - spice/quad.sp
+     - IF load resistors and capacitors, shunts of the two lower codes
+   * - nip_lobuf
+     - spice/lobuf.sp
+     - Self-biased inverter-chain LO buffer
+   * - nip_atten
+     - spice/atten.sp
+     - Loopback attenuator with one tap a code and NMOS pass switches
+   * - nip_det
+     - spice/det.sp
+     - AC-coupled IF preamp, peak detector with replica threshold,
+       StrongARM comparator and latch
+   * - nip_seq
+     - rtl/nip_seq.sv
+     - Self-test sequencer, clocked by the tester
+
+2 Pins
+------
+
+The top cell ``nipreuse`` (spice/nipreuse.sp) has the pins below, in the
+order of its port list. Logic levels are those of the vdd supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - Bias, transconductors, quad, attenuator and detector, 1.62 to 1.98 V
+   * - vddlo
+     - supply
+     - LO buffer, at the same voltage as vdd
+   * - vss
+     - ground
+     -
+   * - rfp, rfn
+     - RF input
+     - Differential RF input, 100 ohm differential on-chip termination with
+       a grounded centre tap, DC at 0 V
+   * - lop, lon
+     - LO input
+     - Differential 900 MHz LO, AC coupled, 0.3 V peak from 50 ohm per side
+   * - ifp, ifn
+     - IF output
+     - Differential IF, common mode about vdd - 0.4 V, for a load of 1 pF
+       and 100 kohm per side
+   * - g0, g1, g2
+     - logic input
+     - One-hot gain code: g2 top, g1 top - 6 dB, g0 top - 12 dB. A lower
+       code wins where two are set.
+   * - test
+     - logic input
+     - Powers the detector (1) or holds it off and clears its latch (0)
+   * - loop
+     - logic input
+     - Closes the attenuator's pass switch of the selected code
+   * - tp, tn
+     - test input
+     - Differential tester tone into the attenuator, 200 mV peak open
+       circuit from 50 ohm per side
+   * - clk
+     - logic input
+     - Detector strobe, decides on the rising edge once the detector is
+       ready
+   * - det
+     - logic output
+     - Detector decision, 1 for a tone present, held until the next strobe
+
+3 Operating conditions
+----------------------
+
+Every figure in this datasheet holds over the conditions below. They are
+the corners of the specification: typical, and the four ends of the supply
+and temperature box with the matching resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 22
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The bench conditions are those of the specification's definitions. The RF
+port is 50 ohm through an ideal 1:2 balun, and RF levels are the port's
+available power. The LO is 900 MHz at 0.3 V peak from 50 ohm per side, and
+each IF pin is loaded with 1 pF and 100 kohm. The supplies start from 0 V
+with a 100 ns ramp, and every measurement window starts 0.55 us after it.
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives each row of the specification with its limit and the
+least, typical and greatest value over the corners of the row and, where
+the row draws mismatch, its eight fixed-seed samples. The values come from
+the CI run of commit ae7aeef on a clean clone (``.ci/run``). The drawn core ``nip_core`` runs extracted (capacitance only) in
+every bench that holds it, and every other block runs as schematic. The
+trip bench holds the detector and the IF load without the core, the logic
+rows judge the sequencer's RTL and its routed layout, and the model rows
+are the Python model with its block benches. Rows marked stretch gate
+nothing. For a row with several values at tt (codes or mismatch samples)
+the typical column gives their mean.
+
+.. include:: characteristics.rst
+
+In the same run the CMFB loop crossed unity between 4.78 MHz (ss_hot) and
+7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
+3.12 at tt, and the smallest quad switch margin beyond saturation, read
+from node voltages, was 0.27 V (ff_hot). The IF common mode moved by at
+most 3.9 mV across any measurement window. The supply current is 2.61 mA
+at tt, 2.44 mA on the ss process and 2.94 mA on the ff process, all at
+1.8 V and 27 C. Start-up is longest at the 1.98 V corners (1.84 us at
+ff_hot), where the IF common mode follows the supply ramp until it ends
+1.73 us after the supply passes 1.62 V. The sequencer's flow gave a worst
+slack of 0.19 ns (hold at the fast corner) and no routing, DRC or antenna
+violation.
+
+The four planted faults were each caught in that run. A swapped CMFB
+input pair gave -93.2 dB and PMOS coupling capacitors tied to the opposite
+RF pins gave 10.29 dB, both by function_typical. A sequencer that passes a
+code on either strobe gave six failed checks in the logic bench, and
+crossed quad gates in the layout failed LVS. Both configurations ended in
+SIGNOFF PASS.
+
+5 Gain codes
+------------
+
+The gain code pins select the IF load. The middle and low codes switch a
+differential shunt of 2 R_S and 2 R_S / 3 across the outputs through a PMOS
+switch at the shunt's midpoint, so the gain falls by about 6 dB a code
+while the IF common mode and the quad's operating point stay where they
+are. The table below gives the transistor gain of each code at each corner
+from the model bench's one-run transistor gain in the CI run of commit ae7aeef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 21 21
+
+   * - Corner
+     - g2 (dB)
+     - g1 (dB)
+     - g0 (dB)
+     - Step g2 - g1 (dB)
+     - Step g1 - g0 (dB)
+   * - tt
+     - 23.84
+     - 18.03
+     - 12.22
+     - 5.81
+     - 5.81
+   * - ss_hot
+     - 23.97
+     - 18.26
+     - 12.47
+     - 5.72
+     - 5.79
+   * - ff_cold
+     - 23.41
+     - 17.73
+     - 11.94
+     - 5.68
+     - 5.79
+   * - ss_cold
+     - 24.67
+     - 19.24
+     - 13.69
+     - 5.42
+     - 5.56
+   * - ff_hot
+     - 22.63
+     - 16.97
+     - 11.18
+     - 5.66
+     - 5.79
+
+The step bench gives the same gains to the last digit, because it runs the
+same one-transient sequence. The steps lie 0.2 to 0.6 dB under the nominal
+6.02 dB, because the quad's output resistance and the detector's input
+load the IF node alongside R_L.
+
+6 Loopback self-test
+--------------------
+
+In the loopback self-test the tester drives tp and tn with a differential
+905 MHz tone of 200 mV peak (open circuit) from 50 ohm per side, the LO
+runs, and the RF pins are left open. With test = 1 the detector is powered,
+and with loop = 1 the attenuator closes the pass switch of the selected
+code. Each tap is chosen so that the IF is 50 mV peak differential at the
+code's nominal gain, twice the detector's design level of 25 mV, so a code
+whose gain is 6 dB short no longer trips the detector.
+
+The sequencer nip_seq (rtl/nip_seq.sv) runs the test from the tester's
+10 MHz clock. After reset it raises test, and for each code in turn (g2,
+g1, g0) it sets the code with loop low, waits, strobes the detector and
+expects 'absent', then raises loop, waits, strobes and expects 'present'.
+A code passes only if both decisions are right, so a detector stuck at
+either level gives a mask of 0. It then sets done, drops test and loop,
+and returns the user's code to the pins. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clock
+     - input
+     - Tester clock, 10 MHz
+   * - reset
+     - input
+     - Synchronous reset, active high; the sequence starts on the first
+       edge after it falls
+   * - user_code[2:0]
+     - input
+     - {g2, g1, g0} of normal operation, passed to the pins outside the test
+   * - det
+     - input
+     - Detector decision, read on the clock edge that ends each strobe
+   * - test, loop
+     - output
+     - To the test and loop pins
+   * - strobe
+     - output
+     - To the clk pin, high for one clock period
+   * - code[2:0]
+     - output
+     - To g2, g1, g0
+   * - pass_mask[2:0]
+     - output
+     - Bit k set when code k passed, valid with done
+   * - done
+     - output
+     - Set at the end of the sequence
+
+The waits are counted in clock cycles. They come from the detector's
+timing in the selftest bench at the five corners, given in the table below
+with the slowest value seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Wait
+     - Cycles
+     - Time (us)
+     - Covers
+   * - READY_CYCLES
+     - 20
+     - 2.0
+     - Detector ready 1.46 us after test (ss_cold), and the IF's settling
+   * - ATTACK_CYCLES
+     - 4
+     - 0.4
+     - Hold above the reference 89 ns after loop rises (ff_hot)
+   * - FORGET_CYCLES
+     - 14
+     - 1.4
+     - Hold below the reference 0.92 us after loop falls (ss_cold)
+
+The whole sequence takes 67 cycles (6.7 us) from the release of reset: 27
+for the top code and 20 for each of the other two. The first strobe rises
+2.0 us after test. The production procedure is therefore to start the
+tester tone, hold reset for at least one clock cycle, release it, wait for
+done (at most 67 cycles) and read pass_mask, which must be 7.
+
+The selftest bench runs the sequencer's RTL in ngspice's co-simulation
+(``d_cosim`` with Icarus) around the whole circuit, the drawn core
+extracted, with the tester tone, the LO and the IF load above. The
+sequencer's pins have 1 ns edges through 1 kohm. The table below gives its
+figures at each corner from the same CI run. The IF is half the
+peak-to-peak differential IF with the loop closed, over the 200 ns before
+the strobe, and a margin is hold less reference at a strobe, positive for
+the expected decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 12 17 16 16 16
+
+   * - Corner
+     - pass_mask
+     - Ready (us)
+     - IF, loop closed (mV)
+     - Least absent margin (mV)
+     - Least present margin (mV)
+     - Slowest forget (us)
+   * - tt
+     - 7
+     - 0.80
+     - 47.5 to 51.2
+     - 64.1
+     - 80.0
+     - 0.44
+   * - ss_hot
+     - 7
+     - 0.84
+     - 46.1 to 50.9
+     - 50.5
+     - 66.1
+     - 0.60
+   * - ff_cold
+     - 7
+     - 0.79
+     - 47.1 to 51.8
+     - 69.2
+     - 77.3
+     - 0.29
+   * - ss_cold
+     - 7
+     - 1.46
+     - 52.0 to 60.4
+     - 37.6
+     - 83.8
+     - 0.93
+   * - ff_hot
+     - 7
+     - 0.49
+     - 41.8 to 45.9
+     - 68.2
+     - 57.5
+     - 0.19
+
+With the tester tone off, ``make selftest-toneoff`` at tt (run on the tree
+of commit 65859e6, whose circuit and sequencer are those of ae7aeef) returned pass_mask = 0, with the hold 64.7 mV under the
+reference at every strobe, so a detector that cannot see the tone fails
+every code. The sequencer's own bench (benches/logic/, Icarus, around a
+behavioural model of the analog side) ran its 112 checks with no failure in
+the CI run: every code passing, each code failing alone, the detector stuck
+at either level and the tone off (mask 0), resets at three points of the
+sequence, and no unknown output at any clock edge after the first reset.
+
+7 Model
+-------
+
+The Python model (model/) gives the conversion gain of each code, IM3,
+IIP3 and the DSB noise figure from block benches that the command bench
+``model`` runs at the same corner (benches/model/held.sp, state.sp and
+taylor.sp), and compares the gain with one transistor run of the whole
+circuit in the same command (benches/model/convert.sp). Every block bench
+holds the quad in one switch state through the LO buffer's output
+resistance (229 ohm pulling high, 136 ohm pulling low).
+
+The differential current of the complementary transconductor is a
+third-order series of the differential voltage v at the RF pins,
+
+.. code-block:: text
+
+   i(v) = a1 v + a2 v^2 + a3 v^3
+
+with a1 from ``.ac`` at 905 MHz and a2, a3 from the second and third
+harmonics of a -20 dBm tone, the quad's source nodes being held at RF. A
+share eta of that current enters the quad (``.ac`` at 905 MHz with the
+source nodes free), the square-wave commutation of the LO converts it with
+2/pi, and Z_IF(k) is the differential load of code k at 5 MHz with the
+bench's 1 pF and 100 kohm per side and the quad's static output resistance.
+The conversion gain and IIP3 are
+
+.. code-block:: text
+
+   G(k)  = (2/pi) |eta a1| |Z_IF(k)|
+   A_IP3 = sqrt(4/3 |b1 / b3|),   P_IP3 = A_IP3^2 / (2 x 100 ohm)
+
+IIP3 is taken from the series b1 v + b2 v^2 + b3 v^3 of the current that
+enters the quad (source nodes free), because the transconductor's own
+series is far more linear (a1 and a3 give +11 to +14 dBm, printed as
+transconductor_iip3_dbm) than the current that the switches pass. Two tones
+of equal power at 910 and 915 MHz drive the pins at -40 and -35 dBm per
+tone, and the current is read at 905 MHz (2 x 910 - 915) and at 910 MHz over
+200 ns, so that b3 = I(905 MHz) / ((3/4) A^3) at -40 dBm, and b1 is the
+910 MHz term less the cubic's share. The command fails when the IM3 slope
+between the two levels is more than 0.5 from 3. The model needs no
+correction for the LO edges, which are 32 ps into the quad gates.
+
+The agreement with the transistors, gain_error_db = abs(G_model -
+G_transistor) for each code, is given below for each corner from the CI run of commit ae7aeef,
+with the model's IIP3 and noise estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 21 21 19 10 10
+
+   * - Corner
+     - Model gain g2, g1, g0 (dB)
+     - Transistor gain g2, g1, g0 (dB)
+     - gain_error_db
+     - nf_dsb_db
+     - iip3_dbm
+   * - tt
+     - 24.11, 18.10, 12.15
+     - 23.84, 18.03, 12.22
+     - 0.27, 0.08, 0.06
+     - 11.8
+     - -11.6
+   * - ss_hot
+     - 24.08, 18.21, 12.35
+     - 23.97, 18.26, 12.47
+     - 0.10, 0.04, 0.12
+     - 12.5
+     - -12.3
+   * - ff_cold
+     - 23.97, 17.95, 12.00
+     - 23.41, 17.73, 11.94
+     - 0.56, 0.22, 0.05
+     - 10.9
+     - -10.4
+   * - ss_cold
+     - 24.90, 19.28, 13.61
+     - 24.67, 19.24, 13.69
+     - 0.23, 0.03, 0.07
+     - 10.3
+     - -12.7
+   * - ff_hot
+     - 23.10, 17.12, 11.18
+     - 22.63, 16.97, 11.18
+     - 0.47, 0.16, 0.01
+     - 13.0
+     - -10.3
+
+The model agrees with the transistors within 0.56 dB at every code and
+corner, against the specification's 1 dB. The error is largest at the top
+code and the fast corners, which points at the quad's output conductance
+while it switches (both switches of a pair conduct near each LO
+crossing), a term that the static load leaves out. eta is 0.75 to 0.82.
+The model's IIP3 is -11.6 dBm at tt against -10.4 dBm from the transistor
+iip3 bench. The 1.2 dB has not been traced; the model holds the quad in a
+static switch state and leaves out the CMFB loop's response to the 5 MHz
+envelope of the two tones.
+
+8 Noise estimate
+----------------
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the noise figure is an estimate from ``.noise`` at the two
+static switch-state operating points (default solver), averaged over the
+two states. The noise of the devices ahead of the switches (bias,
+transconductor and core), referred to the 100 ohm source at 895 and
+905 MHz, is folded to the IF from every odd LO harmonic (pi^2/8), and the
+noise of the devices behind the switches (load, shunts, common-mode sense,
+detector input) is taken at 5 MHz. The source is 100 ohm at 290 K and the
+bench's IF load is noiseless.
+
+.. code-block:: text
+
+   F_DSB = [(pi^2/8) G^2 (S_lower + S_upper + 2 S_src) + S_IF] / (2 G^2 S_src)
+
+The estimate, nf_dsb_db in the table of section 7, is 10.3 to 13.0 dB (worst at ff_hot) over the
+corners, against the stretch target of 14 dB. It is an estimate, and the
+circuit's noise has not been simulated with the LO switching.
+
+9 Typical curves
+----------------
+
+The curves below are from ``make plots`` at the typical corner with the
+extracted core (the benches benches/plots/compression.sp and
+benches/plots/ifresponse.sp at a 20 ps step, and the start-up bench), run
+on the circuit of commit 9c706c2. That circuit had the first loopback taps
+(section 6), which hang off the RF pins behind open switches in these
+runs, and the curves were not run again after the taps changed. Its gain
+at -40 dBm, 23.81 dB, is the 20 ps gain bench's figure at tt. The plots
+are generated by benches/plots/plot.py and committed.
+
+The conversion gain against the RF level at the top code is shown below.
+The input 1 dB compression point is -21.7 dBm (available power), and the
+gain is 23.81 dB at -40 dBm, 23.73 dB at -30 dBm and 22.27 dB at -20 dBm.
+
+.. image:: plots/compression.png
+
+The conversion gain against the IF frequency, with the LO at 900 MHz and
+the RF above it, is shown below. It is 23.94 dB at 2.5 MHz, 23.81 dB at
+5 MHz and 21.84 dB at 20 MHz, and falls by 3 dB from its 5 MHz value at
+24.7 MHz, where the IF pole of R_L, C_L and the 1 pF load lies.
+
+.. image:: plots/ifresponse.png
+
+A start-up waveform at tt is shown below, from 7 us into the 10 us supply
+ramp. The dotted line marks the supply passing 1.62 V. The bias current
+is within 1% of its final value before that instant, and the IF common
+mode, which follows the supply until the ramp ends, settles 1.03 us after
+it.
+
+.. image:: plots/startup.png
+
+10 Layout
+---------
+
+The transconductors and the quad form the common-centroid core nip_core,
+drawn shape by shape by layout/core.py (gdstk). It measures 25.6 by 32.6 um
+(833 um2). Each transconductor pair is drawn as ABBA rows with dummies at
+the row ends, the quad as a cross-coupled array, and the ports xp and xn
+are labelled on metal 3. The core passes the kit's KLayout DRC deck and
+Magic's full rules and matches its schematic in LVS (12 devices, 10
+ports, 175 fF of wiring) in the CI run of commit ae7aeef. Its
+extracted netlist (capacitance only) is simulated in every full-circuit
+bench. The plot below is made by ``make layout-png`` and committed.
+
+.. image:: core_layout.png
