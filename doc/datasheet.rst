@@ -192,8 +192,9 @@ with a 100 ns ramp, and every measurement window starts 0.55 us after it.
 The table below gives each row of the specification with its limit and the
 least, typical and greatest value over the corners of the row and, where
 the row draws mismatch, its eight fixed-seed samples. The values come from
-the CI run of commit ae7aeef on a clean clone (``.ci/run``). The drawn core ``nip_core`` runs extracted (capacitance only) in
-every bench that holds it, and every other block runs as schematic. The
+the CI run of commit ae7aeef on a clean clone (``.ci/run``). The drawn
+core ``nip_core`` runs extracted (capacitance only) in every bench that
+holds it, and every other block runs as schematic. The
 trip bench holds the detector and the IF load without the core, the logic
 rows judge the sequencer's RTL and its routed layout, and the model rows
 are the Python model with its block benches. Rows marked stretch gate
@@ -209,8 +210,9 @@ from node voltages, was 0.27 V (ff_hot). The IF common mode moved by at
 most 3.9 mV across any measurement window. The supply current is 2.61 mA
 at tt, 2.44 mA on the ss process and 2.94 mA on the ff process, all at
 1.8 V and 27 C. Start-up is longest at the 1.98 V corners (1.84 us at
-ff_hot), where the IF common mode follows the supply ramp until it ends
-1.73 us after the supply passes 1.62 V. The sequencer's flow gave a worst
+ff_hot), where the IF common mode follows the supply ramp and cannot be
+within 1% of its final value before about 1.74 us after the supply passes
+1.62 V. The sequencer's flow gave a worst
 slack of 0.19 ns (hold at the fast corner) and no routing, DRC or antenna
 violation.
 
