@@ -20,14 +20,15 @@ nipreuse step bench: conversion gain at each gain code
 .include benches/harness.sp
 
 .options num_threads=1
-.save v(rfp) v(rfn) v(ifp) v(ifn)
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(g0) v(g1) v(g2)
 
 * Code sequence
 * One run starts at the top code and steps down a code after each 400 ns
 * window, so the 0.55 us of power-up is simulated once. Each change leaves
 * 100 ns for the IF to settle before the next window. At a 40 ps step
 * limit the gains read 0.01 to 0.03 dB above a 20 ps run at tt, and the
-* steps moved by 0.02 dB, in 53% of the CPU time.
+* steps moved by 0.02 dB, in 53% of the CPU time. The model bench runs this
+* deck too, and checks the code pins in each window.
 .control
 stop when time = 0.95u
 stop when time = 1.45u

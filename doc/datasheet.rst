@@ -437,7 +437,7 @@ The Python model (model/) gives the conversion gain of each code, IM3,
 IIP3 and the DSB noise figure from block benches that the command bench
 ``model`` runs at the same corner (benches/model/held.sp, state.sp and
 taylor.sp), and compares the gain with one transistor run of the whole
-circuit in the same command (benches/model/convert.sp). Every block bench
+circuit in the same command (benches/step.sp). Every block bench
 holds the quad in one switch state through the LO buffer's output
 resistance (229 ohm pulling high, 136 ohm pulling low).
 

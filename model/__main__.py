@@ -24,11 +24,11 @@ from model import blocks, equations  # noqa: E402
 from nipmeas import RawFileError  # noqa: E402
 
 # Decks
-CONVERT = "benches/model/convert.sp"
+STEP = "benches/step.sp"
 TAYLOR = "benches/model/taylor.sp"
 STATE = "benches/model/state.sp"
 
-# Windows of the transistor run, one per code (see convert.sp)
+# Windows of the transistor run, one per code (see step.sp)
 WINDOWS = {2: 0.55e-6, 1: 1.05e-6, 0: 1.55e-6}
 
 # IM3 is quoted at the iip3 bench's lower tone level
@@ -70,7 +70,10 @@ def compose(deck, folder, header, netlist, top=False, state=None):
     folder of its own, because the two switch states write the same files.
     """
     lines = (ROOT / deck).read_text().splitlines()
-    body = lines[1:]
+
+    # A full-circuit bench includes the blocks' schematics, which signoff's
+    # netlist replaces, as signoff does for its own runs.
+    body = [line for line in lines[1:] if not re.match(r"\.include\s+spice/", line.strip(), re.IGNORECASE)]
     if state is not None:
         matches = [index for index, line in enumerate(body) if re.fullmatch(r"\.param state=\d", line.strip())]
         if len(matches) != 1:
@@ -110,17 +113,17 @@ def finish(process, log, deck):
 
 def simulate(folder, header, netlist):
     """Run the transistor transient beside the block benches, two at a time."""
-    convert = compose(CONVERT, folder, header, netlist, top=True)
+    transistor_deck = compose(STEP, folder, header, netlist, top=True)
     sequence = [compose(TAYLOR, folder, header, netlist, state=1),
                 compose(STATE, folder, header, netlist, state=1),
                 compose(STATE, folder, header, netlist, state=0)]
-    transistor = start(convert)
+    transistor = start(transistor_deck)
     try:
         for deck in sequence:
             finish(*start(deck))
     finally:
         finish(*transistor)
-    return {deck.stem: deck.parent for deck in (convert, *sequence)}
+    return {deck.stem: deck.parent for deck in (transistor_deck, *sequence)}
 
 
 # ---------------------------------------------------------------------------
@@ -132,7 +135,7 @@ def evaluate(runs, vdd):
     transconductor = blocks.taylor(runs["taylor1"] / "taylor_short.raw", "i(vshortp)", "i(vshortn)", -1)
     lower, upper = blocks.two_tone(runs["taylor1"] / "taylor_twotone.raw", "i(vquadp)", "i(vquadn)", 1, 2)
     states = [blocks.state(runs[f"state{index}"], "state") for index in (1, 0)]
-    transistor, drifts = blocks.transistor_gains(runs["convert"] / "convert.raw", WINDOWS, vdd)
+    transistor, drifts = blocks.transistor_gains(runs["step"] / "step.raw", WINDOWS, vdd)
 
     # Gain at each code, switch states averaged
     figures = []
