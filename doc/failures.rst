@@ -355,6 +355,20 @@ on the drawn core.
    without a shorter start-up run, which its definition does not allow. It
    stays in the pending list.
 
+6.8 Crossings run stopped on a shortened summary
+   The first crossings run with the selftest bench stopped at every
+   crossing with "cannot read 'present_margin_mv_code0=73.256 and 1 more'
+   as a figure". signoff shortens a long summary line to its first figures
+   and "and N more", and the script took the tail for part of a figure. It
+   now drops that tail, and the figures it hides are absent from the
+   table, which reads pass_mask from the start of the line.
+
+6.9 Datasheet sweeps wrote one unnamed raw file
+   The compression deck wrote every level to ``compression_``, because
+   ngspice read ``$level.raw`` as a variable named ``level.raw``. The name
+   is now built with ``set name = "compression_{$level}.raw"``, and the IF
+   response deck does the same.
+
 7 Sequencer
 -----------
 
