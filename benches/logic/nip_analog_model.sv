@@ -5,83 +5,94 @@
 `timescale 1ns / 1ps
 
 module nip_analog_model #(
-    parameter int  READY_LATENCY  = 14,   // detector tail and bias, 1.4 us
-    parameter int  SETTLE_LATENCY = 10,   // IF settling after a code change, 1 us
-    parameter int  ATTACK_LATENCY = 3,    // hold charge and AC coupling
-    parameter int  DROOP_LATENCY  = 10,   // hold droop below the threshold
-    parameter real DECIDE_NS      = 5.0   // StrongARM decision after the clk edge
+    parameter real MARGIN    = 1.10,
+    parameter real READY_NS  = 1460.0 * MARGIN,  // detector ready after test, ss_cold
+    parameter real FORGET_NS = 930.0 * MARGIN,   // hold droop after a present tone, ss_cold
+    parameter real ATTACK_NS = 89.0 * MARGIN,    // hold charge after the tone rises, ff_hot
+    parameter real DECIDE_NS = 5.0               // StrongARM decision after the clk edge
 ) (
-    input  logic       clock,
     input  logic       test,
     input  logic       loop,
+    input  logic       pad,
     input  logic [2:0] code,
     input  logic       strobe,
     input  logic       tone,              // tester tone on tp, tn
     input  logic [2:0] path_good,         // bit k: code k's tap and gain work
+    input  logic [2:0] step_high,         // bit k: code k's gain one step too high
+    input  logic [2:0] step_low,          // bit k: code k's gain one step too low
     input  logic       stuck_present,
     input  logic       stuck_absent,
     output logic       det
 );
 
-    localparam int SATURATE = 255;
+    // IF level against the trip point
+    // The level is counted in smallest gain steps. A good code lies less
+    // than one step above the trip point, so the pad takes it below, and a
+    // code one step high or low reads wrong at one of its strobes.
+    logic       one_hot;
+    logic [2:0] selected;
+    int         steps_above;
+    logic       above;
 
-    int   ready_count;
-    int   settle_count;
-    int   on_count;
-    int   off_count;
-    logic charged;
-    logic [2:0] last_code;
+    assign one_hot  = (code == 3'b001) || (code == 3'b010) || (code == 3'b100);
+    assign selected = code & path_good;
 
-    logic one_hot;
-    logic tone_at_if;
-    logic hold_high;
+    always_comb begin
+        steps_above = 0;
+        for (int k = 0; k < 3; k++)
+            if (code[k]) steps_above = int'(step_high[k]) - int'(step_low[k]);
+        if (pad) steps_above = steps_above - 1;
+    end
 
-    assign one_hot    = (code == 3'b001) || (code == 3'b010) || (code == 3'b100);
-    assign tone_at_if = test && loop && tone && one_hot && ((code & path_good) != 3'b000);
-    assign hold_high  = (on_count >= ATTACK_LATENCY) || (charged && off_count < DROOP_LATENCY);
+    assign above = test && loop && tone && one_hot && (selected != 3'b000) && (steps_above >= 0);
 
-    // Latencies in tester cycles
-    always_ff @(posedge clock) begin
-        if (!test) ready_count <= 0;
-        else if (ready_count < SATURATE) ready_count <= ready_count + 1;
+    // Hold
+    // The hold rises past the trip point ATTACK_NS after the tone does, and
+    // falls below it FORGET_NS after the tone goes.
+    realtime test_rise_ns  = 0.0;
+    realtime tone_rise_ns  = 0.0;
+    realtime tone_fall_ns  = 0.0;
+    logic    lit           = 1'b0;
+    logic    high_at_rise  = 1'b0;
+    logic    high_at_fall  = 1'b0;
 
-        last_code <= code;
-        if (code !== last_code) settle_count <= 0;
-        else if (settle_count < SATURATE) settle_count <= settle_count + 1;
+    function automatic logic hold_high(input realtime at_ns);
+        if (lit) return high_at_rise || (at_ns - tone_rise_ns >= ATTACK_NS);
+        else     return high_at_fall && (at_ns - tone_fall_ns < FORGET_NS);
+    endfunction
 
-        if (tone_at_if) begin
-            if (on_count < SATURATE) on_count <= on_count + 1;
-            off_count <= 0;
-            if (on_count + 1 >= ATTACK_LATENCY) charged <= 1'b1;
-        end else begin
-            on_count <= 0;
-            if (off_count < SATURATE) off_count <= off_count + 1;
-            if (off_count + 1 >= DROOP_LATENCY) charged <= 1'b0;
+    always @(above) begin : follow_tone
+        logic was_high;
+
+        was_high = hold_high($realtime);
+        if (above === 1'b1 && !lit) begin
+            high_at_rise = was_high;
+            tone_rise_ns = $realtime;
+            lit          = 1'b1;
+        end else if (above !== 1'b1 && lit) begin
+            high_at_fall = was_high && test === 1'b1;
+            tone_fall_ns = $realtime;
+            lit          = 1'b0;
         end
     end
 
-    initial begin
-        ready_count  = 0;
-        settle_count = 0;
-        on_count     = 0;
-        off_count    = SATURATE;
-        charged      = 1'b0;
-        last_code    = 3'b000;
-        det          = 1'b0;
-    end
+    always @(posedge test) test_rise_ns = $realtime;
 
     // Comparator
-    // A strobe before the detector is ready, or with the IF still settling
-    // from a code change, gives no defined decision, so the model answers x
-    // and the sequencer's mask shows it.
-    always @(posedge strobe) begin
+    // A strobe before the detector is ready gives no defined decision, so
+    // the model answers x and the sequencer's mask shows it.
+    initial det = 1'b0;
+
+    always @(posedge strobe) begin : decide
+        realtime strobe_ns;
+
+        strobe_ns = $realtime;
         #(DECIDE_NS);
-        if (stuck_present)                       det = 1'b1;
-        else if (stuck_absent)                   det = 1'b0;
-        else if (!test)                          det = 1'b0;
-        else if (ready_count < READY_LATENCY)    det = 1'bx;
-        else if (settle_count < SETTLE_LATENCY)  det = 1'bx;
-        else                                     det = hold_high;
+        if (stuck_present)                            det = 1'b1;
+        else if (stuck_absent)                        det = 1'b0;
+        else if (test !== 1'b1)                       det = 1'b0;
+        else if (strobe_ns - test_rise_ns < READY_NS) det = 1'bx;
+        else                                          det = hold_high(strobe_ns);
     end
 
     // Stuck output and unpowered detector

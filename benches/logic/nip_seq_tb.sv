@@ -12,16 +12,9 @@ module nip_seq_tb;
     logic clock = 1'b0;
     always #(CLOCK_NS / 2) clock = ~clock;
 
-    // Wait counts of the product, and long ones that need a wider counter
-    nip_seq_harness #(.CLOCK_NS(CLOCK_NS)) nominal (.clock(clock));
-
-    nip_seq_harness #(
-        .READY_CYCLES    (20),
-        .FORGET_CYCLES   (40),
-        .ATTACK_CYCLES   (6),
-        .SEQUENCE_CYCLES (200),
-        .CLOCK_NS        (CLOCK_NS)
-    ) long_waits (.clock(clock));
+    // The product's waits on the tester, and a part in the field
+    nip_seq_harness #(.CLOCK_NS(CLOCK_NS))                tester (.clock(clock));
+    nip_seq_harness #(.FIELD(1'b1), .CLOCK_NS(CLOCK_NS)) field  (.clock(clock));
 
     // Cycle limit
     int cycle = 0;
@@ -31,23 +24,31 @@ module nip_seq_tb;
     end
 
     // Cases
-    //                   name              tone  good    stuck 1 stuck 0 mask    reset
+    //                  name               tone  good    high    low     stuck 1 stuck 0 mask    drop
     initial begin
-        nominal.run_case("all_pass",       1'b1, 3'b111, 1'b0,   1'b0,   3'b111, -1);
-        nominal.run_case("g2_fails",       1'b1, 3'b011, 1'b0,   1'b0,   3'b011, -1);
-        nominal.run_case("g1_fails",       1'b1, 3'b101, 1'b0,   1'b0,   3'b101, -1);
-        nominal.run_case("g0_fails",       1'b1, 3'b110, 1'b0,   1'b0,   3'b110, -1);
-        nominal.run_case("stuck_present",  1'b1, 3'b111, 1'b1,   1'b0,   3'b000, -1);
-        nominal.run_case("stuck_absent",   1'b1, 3'b111, 1'b0,   1'b1,   3'b000, -1);
-        nominal.run_case("tone_off",       1'b0, 3'b111, 1'b0,   1'b0,   3'b000, -1);
-        nominal.run_case("reset_in_ready", 1'b1, 3'b111, 1'b0,   1'b0,   3'b111, 8);
-        nominal.run_case("reset_at_strobe",1'b1, 3'b111, 1'b0,   1'b0,   3'b111, 17);
-        nominal.run_case("reset_late",     1'b1, 3'b111, 1'b0,   1'b0,   3'b111, 50);
-        long_waits.run_case("all_pass",    1'b1, 3'b111, 1'b0,   1'b0,   3'b111, -1);
-        long_waits.run_case("reset_late",  1'b1, 3'b111, 1'b0,   1'b0,   3'b111, 70);
+        field.run_field();
+        tester.check_power_up();
+
+        tester.run_case("all_pass",        1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, -1);
+        tester.run_case("g2_fails",        1'b1, 3'b011, 3'b000, 3'b000, 1'b0,   1'b0,   3'b011, -1);
+        tester.run_case("g1_fails",        1'b1, 3'b101, 3'b000, 3'b000, 1'b0,   1'b0,   3'b101, -1);
+        tester.run_case("g0_fails",        1'b1, 3'b110, 3'b000, 3'b000, 1'b0,   1'b0,   3'b110, -1);
+        tester.run_case("g2_step_high",    1'b1, 3'b111, 3'b100, 3'b000, 1'b0,   1'b0,   3'b011, -1);
+        tester.run_case("g1_step_low",     1'b1, 3'b111, 3'b000, 3'b010, 1'b0,   1'b0,   3'b101, -1);
+        tester.run_case("g0_step_high",    1'b1, 3'b111, 3'b001, 3'b000, 1'b0,   1'b0,   3'b110, -1);
+        tester.run_case("g0_step_low",     1'b1, 3'b111, 3'b000, 3'b001, 1'b0,   1'b0,   3'b110, -1);
+        tester.run_case("stuck_present",   1'b1, 3'b111, 3'b000, 3'b000, 1'b1,   1'b0,   3'b000, -1);
+        tester.run_case("stuck_absent",    1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b1,   3'b000, -1);
+        tester.run_case("tone_off",        1'b0, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b000, -1);
+        tester.run_case("drop_in_sync",    1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 1);
+        tester.run_case("drop_in_ready",   1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 8);
+        tester.run_case("drop_at_strobe",  1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 23);
+        tester.run_case("drop_weakened",   1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 27);
+        tester.run_case("drop_late",       1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 70);
+        tester.run_case("drop_after_done", 1'b1, 3'b011, 3'b000, 3'b000, 1'b0,   1'b0,   3'b011, 90);
 
         $display("END-OF-TEST checks %0d failures %0d",
-                 nominal.checks + long_waits.checks, nominal.failures + long_waits.failures);
+                 tester.checks + field.checks, tester.failures + field.failures);
         $finish(0);
     end
 
