@@ -380,6 +380,30 @@ on the drawn core.
    the bench's model, and the mask read 1xx. The width now comes from the
    longest of the three waits.
 
+7.2 Pins unknown in the field from time zero
+   The first cut with test_enable drove the pins straight from flops with
+   an asynchronous clear. In the logic bench's field case, with test_enable
+   0 from time zero and no clock, the pins read x and its four checks
+   failed (Icarus 13, RTL). Icarus runs an asynchronous
+   clear only on an edge of test_enable, and a net that is 0 from time zero
+   has none. Every pin is now gated by test_enable, and code selects
+   user_code unless test_enable and the test flop are both high, so the
+   pins are known with no edge and no clock.
+
+7.3 Outputs after done read against a stimulus of the same edge
+   The first run of the new logic bench failed "test, loop, pad low and code
+   = user_code after done" in all 17 tester cases. The monitor read code on
+   the falling clock edge, on which the bench also changes user_code, and
+   code now follows user_code through a multiplexer, so the monitor could
+   run before code had moved. The monitor reads on the rising edge, half a
+   period after the stimulus.
+
+7.4 Bench constructs refused by Icarus 13
+   Icarus 13 refused a hierarchical reference to the analog model's
+   latencies in a localparam, and a parameter that is an unpacked or a
+   packed array. The strobe monitor reads the model's parameters in place,
+   and the codes written with the clock stopped are slices of one vector.
+
 8 Model
 -------
 

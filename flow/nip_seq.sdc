@@ -23,6 +23,8 @@ set_load 0.02 $outputs
 # Port budgets
 # det settles within a few ns of the strobe edge and the other inputs come
 # from registers of the same clock, so 1 ns is the least input delay.
+# test_enable is timed the same way, although the synchroniser in the RTL
+# makes its release safe at any time.
 set_input_delay  -clock clock -max [expr {0.3 * $period}] $inputs
 set_input_delay  -clock clock -min 1.0                    $inputs
 set_output_delay -clock clock -max [expr {0.3 * $period}] $outputs

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -14,16 +15,16 @@ SPEC = importlib.util.spec_from_file_location("logic_run", ROOT / "benches" / "l
 logic_run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_run)
 
-CLEAN = """CASE nip_seq_tb.nominal.run_case all_pass
-PASS nip_seq_tb.nominal.judge all_pass: done within the sequence budget
-PASS nip_seq_tb.nominal.judge all_pass: pass_mask 111, expected 111
+CLEAN = """CASE nip_seq_tb.tester.run_case all_pass
+PASS nip_seq_tb.tester.judge all_pass: done within the sequence budget
+PASS nip_seq_tb.tester.judge all_pass: pass_mask 111, expected 111
 END-OF-TEST checks 2 failures 0
 """
 
-MISSED = """CASE nip_seq_tb.nominal.run_case stuck_present
-FAIL nip_seq_tb.nominal.judge stuck_present: pass_mask 111, expected 000
-PASS nip_seq_tb.nominal.judge stuck_present: no unknown output after the first reset
-FAIL nip_seq_tb.nominal.judge stuck_present: each strobe after its wait
+MISSED = """CASE nip_seq_tb.tester.run_case stuck_present
+FAIL nip_seq_tb.tester.judge stuck_present: pass_mask 111, expected 000
+PASS nip_seq_tb.tester.judge stuck_present: no unknown output after the first reset
+FAIL nip_seq_tb.tester.judge stuck_present: each strobe after its wait
 END-OF-TEST checks 3 failures 2
 """
 
@@ -43,15 +44,27 @@ def test_failures_counted():
 @pytest.mark.parametrize("log", [
     "",
     CLEAN.replace("END-OF-TEST checks 2 failures 0\n", ""),
-    CLEAN + "PASS nip_seq_tb.nominal.judge all_pass: late line\n",
+    CLEAN + "PASS nip_seq_tb.tester.judge all_pass: late line\n",
     CLEAN.replace("CASE", "VCD info: dumpfile opened\nCASE"),
     CLEAN.replace("checks 2", "checks 3"),
     MISSED.replace("failures 2", "failures 1"),
-    "CASE nip_seq_tb.nominal.run_case all_pass\nEND-OF-TEST checks 0 failures 0\n",
+    "CASE nip_seq_tb.tester.run_case all_pass\nEND-OF-TEST checks 0 failures 0\n",
 ])
 def test_garbled_log_fails(log):
     with pytest.raises(ValueError):
         logic_run.read_log(log)
+
+
+# Product waits
+# The bench must run the sequencer with its own defaults, so no bench file
+# may name a wait or override a parameter of nip_seq.
+def test_bench_runs_product_waits():
+    for name in logic_run.SOURCES[1:]:
+        text = (ROOT / name).read_text()
+        for wait in ("READY_CYCLES", "FORGET_CYCLES", "ATTACK_CYCLES"):
+            assert wait not in text, f"{name} names {wait}"
+        assert re.search(r"\bnip_seq\s*#", text) is None, f"{name} overrides nip_seq's parameters"
+        assert "defparam" not in text, f"{name} overrides a parameter"
 
 
 # Whole runs on a damaged copy
