@@ -109,6 +109,8 @@ module nip_seq #(
                 STROBE: begin
                     strobe_reg <= 1'b0;
                     state      <= WAIT;
+                    // The pad goes in with the loop, so that no forget
+                    // wait comes before the weakened strobe.
                     case (phase)
                         ABSENT: begin
                             right_so_far <= ~det;
