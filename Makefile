@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff clean FORCE
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff selftest-mismatch coverage clean FORCE
 
 all: check
 
@@ -98,6 +98,19 @@ selftest-toneoff: layout build/nip_seq.vvp
 	@cat build/logs/selftest-toneoff.log
 	@grep -Eq 'pass_mask=0([^0-9.]|$$)' build/logs/selftest-toneoff.log \
 		|| { echo "selftest-toneoff: the mask is not 0" >&2; exit 1; }
+
+# Tester tone at ss_cold with the trip bench's eight mismatch seeds
+selftest-mismatch: layout build/nip_seq.vvp
+	@mkdir -p build/logs
+	signoff sim signoff/nipreuse.toml selftest --corner ss_cold --samples 8 -j 8 \
+		--out build/signoff/selftest-mismatch | tee build/logs/selftest-mismatch.log
+
+# Single faults of the gain-code and loopback path, each applied to a copy
+# and run at ss_cold and ff_hot (build/coverage/coverage.csv)
+COVERAGE_JOBS ?= 4
+
+coverage: layout build/nip_seq.vvp
+	$(PYTHON) tests/coverage/run.py $(COVERAGE_JOBS)
 
 # Crossings outside CI, two runs at a time (build/crossings/)
 crossings: layout build/nip_seq.vvp

@@ -17,7 +17,7 @@
 
 * Device under test
 xdut   vdd   vddlo 0     rfp   rfn   lop   lon   ifp   ifn   g0    g1    g2
-+      test  loop  tp    tn    clk   det   nipreuse
++      test  loop  pad   tp    tn    clk   det   nipreuse
 
 * Supplies
 vvdd   vdd   0     pwl(0 {v0} {tramp} {vdd})

@@ -27,6 +27,7 @@ rg2    g2d   g2    1k
 rtest  testd test  1k
 rloop  loopd loop  1k
 rclk   clk   0     1k
+rpad   pad   0     1k
 
 * Tester port, idle
 rtp    tp    0     50

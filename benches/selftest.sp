@@ -14,11 +14,11 @@ nipreuse selftest bench: loopback self-test run by the sequencer's RTL
 
 * Conditions
 * A 100 ps step limit gave the decisions of a 50 ps run at tt, with margins
-* within 0.7 mV, in 80% of its CPU time. The sequence ends at 7.16 us with
+* within 0.7 mV, in 80% of its CPU time. The sequence ends at 8.86 us with
 * the sequencer's wait counts.
 .param tone=0.2
 .param v0=0 tramp=100n
-.param step=100p stop=7.3u
+.param step=100p stop=9u
 .include benches/circuit.sp
 
 * Tester tone, 905 MHz from 50 ohm per side
@@ -27,16 +27,17 @@ rtp    tp_source    tp    50
 vtn    tn_source    0     dc 0 sin(0 {-tone} 905e6)
 rtn    tn_source    tn    50
 
-* Tester clock and reset
-* Reset is released between two clock edges, after five rising edges.
-vclock clock_source 0     pulse(0 {vdd} 5n 1n 1n 49n 100n)
-vreset reset_source 0     pulse({vdd} 0 455n 1n 1n 1 2)
+* Tester clock and test enable
+* Test enable is low from power-up, as in the field, and rises between two
+* clock edges, after five rising edges.
+vclock  clock_source  0   pulse(0 {vdd} 5n 1n 1n 49n 100n)
+venable enable_source 0   pulse(0 {vdd} 455n 1n 1n 1 2)
 
-* Clock and reset bridges
+* Clock and enable bridges
 * Both use one threshold. With two, every edge passes through x, and 0 to x
 * then x to 1 are two posedges in Verilog, so the sequencer would count each
 * rising edge twice.
-aclock [clock_source reset_source] [clock reset] one_threshold
+aclock [clock_source enable_source] [clock test_enable] one_threshold
 .model one_threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
 * User code, top
@@ -47,16 +48,17 @@ auser0 user0 logic_zero
 .model logic_zero d_pulldown
 
 * Sequencer
-aseq   [clock reset user2 user1 user0 det_logic]
-+      [test_logic loop_logic strobe_logic code2 code1 code0 mask2 mask1 mask0 done] sequencer
+aseq   [clock test_enable user2 user1 user0 det_logic]
++      [test_logic loop_logic pad_logic strobe_logic code2 code1 code0 mask2 mask1 mask0 done] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/nip_seq.vvp"]
 
 * Logic pins, 1 ns edges through 1 kohm
-adrive [test_logic loop_logic strobe_logic code2 code1 code0]
-+      [testd loopd clkd g2d g1d g0d] pin_driver
+adrive [test_logic loop_logic pad_logic strobe_logic code2 code1 code0]
++      [testd loopd padd clkd g2d g1d g0d] pin_driver
 .model pin_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n
 rtest  testd        test  1k
 rloop  loopd        loop  1k
+rpad   padd         pad   1k
 rclk   clkd         clk   1k
 rg2    g2d          g2    1k
 rg1    g1d          g1    1k
@@ -76,7 +78,7 @@ rmask0 level_mask0  0     1meg
 rdone  level_done   0     1meg
 
 .options num_threads=1
-.save v(vdd) v(ifp) v(ifn) v(test) v(loop) v(clk) v(det)
+.save v(vdd) v(ifp) v(ifn) v(test) v(loop) v(pad) v(clk) v(det)
 + v(xdut.xdet.ready) v(xdut.xdet.hold) v(xdut.xdet.reference)
 + v(level_mask2) v(level_mask1) v(level_mask0) v(level_done)
 .tran {step} {stop}
@@ -104,7 +106,7 @@ end
 * The sequencer reads det on the clock edge that ends the strobe, a few ns
 * before clk falls at the pin. The last edge also drops test, which clears
 * det, so det is read 10 ns before clk falls.
-foreach strobe 1 2 3 4 5 6
+foreach strobe 1 2 3 4 5 6 7 8 9
   let strobe_fall = -1
   meas tran strobe_fall when v(clk)=$&half fall=$strobe
   if strobe_fall lt 0
@@ -148,15 +150,20 @@ let ready_slack_us = (strobe_rise - ready_rise) * 1e6
 echo ready_us = $&ready_us
 echo ready_slack_us = $&ready_slack_us
 
-* Hold timing and IF at each code
-* The margin is hold less reference at the strobe, read as positive when
-* the decision is the expected one. Attack runs from the loop's rise to the
-* hold crossing the reference, forget from the loop's fall to the hold
-* crossing back.
+* Margins at each code
+* A margin is hold less reference at a strobe, read as positive when the
+* decision is the expected one. The IF is half the peak-to-peak difference
+* over the 200 ns before a strobe. The margins in dB take hold less
+* reference as linear in the IF amplitude between the weakened and the own
+* level, which places the trip amplitude between them; they are estimates.
+let least_absent_db = 1000
+let least_weak_db = 1000
+let least_own_db = 1000
 foreach position 1 2 3
   let code = 3 - $position
-  let absent = 2 * $position - 1
-  let present = 2 * $position
+  let absent = 3 * $position - 2
+  let weak = 3 * $position - 1
+  let own = 3 * $position
 
   let strobe_rise = -1
   meas tran strobe_rise when v(clk)=$&half rise=$&absent
@@ -165,29 +172,66 @@ foreach position 1 2 3
   let high = 0
   meas tran high max difference from=$&window_start to=$&strobe_rise
   meas tran low min difference from=$&window_start to=$&strobe_rise
-  let if_open_mv = (high - low) / 2 * 1e3
+  let if_open = (high - low) / 2
   meas tran level find margin at=$&strobe_rise
-  let absent_margin_mv = -level * 1e3
+  let absent_margin = -level
+  let if_open_mv = if_open * 1e3
+  let absent_margin_mv = absent_margin * 1e3
   echo if_open_mv_code$&code = $&if_open_mv
   echo absent_margin_mv_code$&code = $&absent_margin_mv
 
-  let strobe_rise = -1
-  meas tran strobe_rise when v(clk)=$&half rise=$&present
+  meas tran strobe_rise when v(clk)=$&half rise=$&weak
   let window_start = strobe_rise - 200e-9
   meas tran high max difference from=$&window_start to=$&strobe_rise
   meas tran low min difference from=$&window_start to=$&strobe_rise
-  let if_mv = (high - low) / 2 * 1e3
+  let if_weak = (high - low) / 2
   meas tran level find margin at=$&strobe_rise
-  let present_margin_mv = level * 1e3
-  echo if_mv_code$&code = $&if_mv
-  echo present_margin_mv_code$&code = $&present_margin_mv
+  let weak_level = level
+  let if_weak_mv = if_weak * 1e3
+  let weak_margin_mv = -weak_level * 1e3
+  echo if_weak_mv_code$&code = $&if_weak_mv
+  echo weak_margin_mv_code$&code = $&weak_margin_mv
 
-  let loop_rise = -1
-  meas tran loop_rise when v(loop)=$&half rise=$position
+  meas tran strobe_rise when v(clk)=$&half rise=$&own
+  let window_start = strobe_rise - 200e-9
+  meas tran high max difference from=$&window_start to=$&strobe_rise
+  meas tran low min difference from=$&window_start to=$&strobe_rise
+  let if_own = (high - low) / 2
+  meas tran level find margin at=$&strobe_rise
+  let own_level = level
+  let if_mv = if_own * 1e3
+  let own_margin_mv = own_level * 1e3
+  echo if_mv_code$&code = $&if_mv
+  echo own_margin_mv_code$&code = $&own_margin_mv
+  let pad_db = 20 * log10(if_own / if_weak)
+  echo pad_db_code$&code = $&pad_db
+
+  if own_level gt weak_level and if_own gt if_weak
+    let trip_amplitude = (if_weak * own_level - if_own * weak_level) / (own_level - weak_level)
+    let absent_db = 20 * log10(trip_amplitude / if_open)
+    let weak_db = 20 * log10(trip_amplitude / if_weak)
+    let own_db = 20 * log10(if_own / trip_amplitude)
+    echo own_margin_db_code$&code = $&own_db
+    echo weak_margin_db_code$&code = $&weak_db
+    if absent_db lt least_absent_db
+      let least_absent_db = absent_db
+    end
+    if weak_db lt least_weak_db
+      let least_weak_db = weak_db
+    end
+    if own_db lt least_own_db
+      let least_own_db = own_db
+    end
+  else
+    echo note: no trip estimate at code $&code, hold does not rise from the weakened to the own level
+  end
+
+  let pad_fall = -1
+  meas tran pad_fall when v(pad)=$&half fall=$position
   let attack = -1
-  meas tran attack when margin=0 rise=1 td=$&loop_rise
-  if attack gt loop_rise and attack lt strobe_rise
-    let attack_ns = (attack - loop_rise) * 1e9
+  meas tran attack when margin=0 rise=1 td=$&pad_fall
+  if attack gt pad_fall and attack lt strobe_rise
+    let attack_ns = (attack - pad_fall) * 1e9
     echo attack_ns_code$&code = $&attack_ns
   end
 
@@ -201,6 +245,14 @@ foreach position 1 2 3
       echo forget_ns_code$&code = $&forget_ns
     end
   end
+end
+
+* Least margins
+* A figure stays unprinted where no code gave a trip estimate.
+if least_own_db lt 1000
+  echo absent_margin_db = $&least_absent_db
+  echo weak_margin_db = $&least_weak_db
+  echo own_margin_db = $&least_own_db
 end
 .endc
 

@@ -1,35 +1,95 @@
 * ---------------------------------------------------------------------------
-* atten.sp   loopback attenuator taps and pass switches
+* atten.sp   loopback attenuator: pad, taps and pass switches
 * ---------------------------------------------------------------------------
 
-.subckt nip_atten vdd vss tp tn rfp rfn g0 g1 g2 loop
+.subckt nip_atten vdd vss tp tn rfp rfn g0 g1 g2 loop pad
 
 * Tap table
-* Each entry is the string resistance from tp (tn) to the switch of one code.
-* With the switch closed the string and the 50 ohm termination form a divider,
-*   V_k = V_S x R_T / (R_S + R_k + R_ON + R_T),   2 V_k = 50 mV / G_k,
-* so R_k = R_T x V_S / V_k - R_T - R_S - R_ON, with V_S = 200 mV (open
-* circuit), R_S = R_T = 50 ohm and R_ON = 48 ohm. V_k is the level at each
-* RF pin, and the two pins in antiphase carry 2 V_k differentially, which
-* the code's nominal conversion gain G_k turns into 50 mV at the IF pins:
-* 12, 18 and 24 dB give 6.3, 3.1 and 1.6 mV at each RF pin.
-.param string0 = 1444
-.param string1 = 3029
-.param string2 = 6193
+* Each entry is the string resistance from the pad's output to the switch of
+* one code. With the switch closed the source, head, pad, string and the
+* 50 ohm termination form a divider,
+*   V_k = V_S x R_T / (R_S + R_H + R_BY + R_k + R_ON + R_T),   2 V_k = A / G_k,
+* with V_S = 200 mV (open circuit), R_S = R_T = 50 ohm, R_H = 340 ohm,
+* R_BY = 22 ohm of closed bypass and R_ON = 48 ohm. V_k is the level at each
+* RF pin, which the code's gain G_k turns into A = 34 mV at the IF pins. That
+* puts the loop-closed IF 2.7 dB over the detector's design level, in the
+* middle of the window between the own-level and weakened strobes. The
+* entries were set by simulation at tt against each code's own gain, not
+* steps of exactly 6 dB, so that the three codes land on one level.
+.param string0 = 1775
+.param string1 = 3875
+.param string2 = 7693
+
+* Resistor unit
+* Head and pad are built from one res_high_po unit, 4 x 1.73 um (about
+* 225 ohm), so that the pad's loss is a ratio of like resistors over the
+* corners. w=4 halves the head resistance against w=2, which keeps the unit
+* short.
+.param unit_w = 4
+.param unit_l = 1.73
+
+* Head, 1.5 units a side
+* With the tester's 50 ohm it sets the pad's source impedance near the pad's
+* image impedance, so the strings see the same source in both pad states
+* and the pad takes the same loss at every code.
+xhead_p1 tp     head_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ one unit
+xhead_p2 head_p pad_in_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l} $ half unit, two in parallel
+xhead_p3 head_p pad_in_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xhead_n1 tn     head_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xhead_n2 head_n pad_in_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xhead_n3 head_n pad_in_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+
+* Pad, tee of 5.4 dB
+* Series arms of half a unit and a shunt of 2.33 units a side give an image
+* impedance of 1.61 units (about 360 ohm) and a loss of 5.6 dB in resistance.
+* The nodes' capacitance takes 0.2 to 0.5 dB of that at 905 MHz, which leaves
+* 5.0 to 5.5 dB over the corners, within the smallest gain step. With pad low
+* the bypass shorts the series arms and the shunt is open.
+xarm1_p1 pad_in_p  pad_mid_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ half unit
+xarm1_p2 pad_in_p  pad_mid_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xarm2_p1 pad_mid_p string_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ half unit
+xarm2_p2 pad_mid_p string_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xarm1_n1 pad_in_n  pad_mid_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xarm1_n2 pad_in_n  pad_mid_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xarm2_n1 pad_mid_n string_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xarm2_n2 pad_mid_n string_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_p1 pad_mid_p shunt_p1 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ 2.33 units
+xshunt_p2 shunt_p1  shunt_p2 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_p3 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_p4 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_p5 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n1 pad_mid_n shunt_n1 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n2 shunt_n1  shunt_n2 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n3 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n4 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n5 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+
+* Pad switches
+* The shunt switch sits at the differential midpoint, at 0 V, so it sees
+* the full gate drive. Its 24 ohm adds 2% to the shunt.
+xshunt_switch shunt_p pad_on  shunt_n  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ 24 ohm against 1.05 kohm of shunt
+xbypass_p     pad_in_p pad_b  string_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ 24 ohm across 225, so the source differs by 22 ohm between the pad states
+xbypass_n     pad_in_n pad_b  string_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ as xbypass_p
+
+* Pad drive
+xpad_b_n  pad_b  pad   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drives 70 fF of bypass gates in 0.4 ns
+xpad_b_p  pad_b  pad   vdd vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38 ps=5.38  $ drives 70 fF of bypass gates in 0.4 ns
+xpad_on_n pad_on pad_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter, 20 fF of shunt gate
+xpad_on_p pad_on pad_b vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ minimum inverter, 20 fF of shunt gate
 
 * Strings
 * Segments are w=2, 200.6 ohm of head plus 162.3 ohm/um of body. The termination is
 * res_high_po too, so the divider ratio holds within 2 percent over the corners.
-xseg0_p tp     tap0_p vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 1444 ohm to the g0 tap
-xseg1_p tap0_p tap1_p vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 1585 ohm on to the g1 tap
-xseg2_p tap1_p tap2_p vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 3164 ohm on to the g2 tap
-xseg0_n tn     tap0_n vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ 1444 ohm to the g0 tap
-xseg1_n tap0_n tap1_n vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ 1585 ohm on to the g1 tap
-xseg2_n tap1_n tap2_n vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ 3164 ohm on to the g2 tap
+xseg0_p string_p tap0_p vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ to the g0 tap
+xseg1_p tap0_p   tap1_p vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ on to the g1 tap
+xseg2_p tap1_p   tap2_p vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ on to the g2 tap
+xseg0_n string_n tap0_n vss sky130_fd_pr__res_high_po w=2 l={(string0-200.6)/162.3}          $ to the g0 tap
+xseg1_n tap0_n   tap1_n vss sky130_fd_pr__res_high_po w=2 l={(string1-string0-200.6)/162.3}  $ on to the g1 tap
+xseg2_n tap1_n   tap2_n vss sky130_fd_pr__res_high_po w=2 l={(string2-string1-200.6)/162.3}  $ on to the g2 tap
 
 * Pass switches
 * The narrow drain strips face the RF pins to keep the off capacitance there low.
-xpass0_p rfp select0 tap0_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ R_ON 48 ohm at VGS 1.8 V, 3% of the lowest tap
+xpass0_p rfp select0 tap0_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ R_ON 48 ohm at VGS 1.8 V, 2% of the lowest tap
 xpass1_p rfp select1 tap1_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p
 xpass2_p rfp select2 tap2_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p
 xpass0_n rfn select0 tap0_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as xpass0_p

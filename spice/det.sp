@@ -22,22 +22,22 @@ xshift_diode shift         shift         vss vss sky130_fd_pr__nfet_01v8   w=16 
 
 * Input coupling
 * The bottom plates face the IF pins, which are low impedance.
-xcouple_p    gate_p ifp                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF against 75 fF of gate, 7 percent divider loss
-xcouple_n    gate_n ifn                sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF against 75 fF of gate, 7 percent divider loss
-xgate_bias_p gate_p threshold_low vss  sky130_fd_pr__res_high_po  w=0.35 l=300   $ 300 kohm, high-pass corner 0.5 MHz
-xgate_bias_n gate_n threshold_low vss  sky130_fd_pr__res_high_po  w=0.35 l=300   $ 300 kohm, high-pass corner 0.5 MHz
+xcouple_p    gate_p ifp                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF against about 0.2 pF of gate, 10 percent divider loss
+xcouple_n    gate_n ifn                sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF against about 0.2 pF of gate, 10 percent divider loss
+xgate_bias_p gate_p threshold_low vss  sky130_fd_pr__res_high_po  w=0.35 l=150   $ 150 kohm, high-pass corner 0.5 MHz
+xgate_bias_n gate_n threshold_low vss  sky130_fd_pr__res_high_po  w=0.35 l=150   $ 150 kohm, high-pass corner 0.5 MHz
 cwire_p      ifp    vss           5f                                             $ estimated wire load
 cwire_n      ifn    vss           5f                                             $ estimated wire load
 
 * Preamp
-xpair_p out_n gate_p tail_main vss sky130_fd_pr__nfet_01v8   w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 4.8 uA, 8 um2 for 1.9 mV offset at 81 fF input
-xpair_n out_p gate_n tail_main vss sky130_fd_pr__nfet_01v8   w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 4.8 uA, 8 um2 for 1.9 mV offset at 81 fF input
+xpair_p out_n gate_p tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19 at 4.8 uA, 32 um2 for 0.95 mV offset
+xpair_n out_p gate_n tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19 at 4.8 uA, 32 um2 for 0.95 mV offset
 xload_p vdd   out_p  vss           sky130_fd_pr__res_high_po w=0.35 l=140                                     $ 140 kohm, gain 11.8 (21 dB), pair saturated at 1.62 V
 xload_n vdd   out_n  vss           sky130_fd_pr__res_high_po w=0.35 l=140                                     $ 140 kohm, gain 11.8 (21 dB), pair saturated at 1.62 V
 
 * Replica preamp
-xreplica_p       reference_n ithr          tail_replica vss sky130_fd_pr__nfet_01v8   w=32   l=1   nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 4 preamp pairs in parallel, offset halved
-xreplica_n       reference_p threshold_low tail_replica vss sky130_fd_pr__nfet_01v8   w=32   l=1   nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 4 preamp pairs in parallel, offset halved
+xreplica_p       reference_n ithr          tail_replica vss sky130_fd_pr__nfet_01v8   w=64   l=2   nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 4 preamp pairs in parallel, offset halved
+xreplica_n       reference_p threshold_low tail_replica vss sky130_fd_pr__nfet_01v8   w=64   l=2   nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 4 preamp pairs in parallel, offset halved
 xreplica_load_p1 vdd         reference_p   vss              sky130_fd_pr__res_high_po w=0.35 l=140                                         $ copy of the preamp load
 xreplica_load_p2 vdd         reference_p   vss              sky130_fd_pr__res_high_po w=0.35 l=140                                         $ copy of the preamp load
 xreplica_load_p3 vdd         reference_p   vss              sky130_fd_pr__res_high_po w=0.35 l=140                                         $ copy of the preamp load
@@ -83,8 +83,8 @@ xclear_reference reference    settle vss          vss sky130_fd_pr__nfet_01v8   
 
 * StrongARM comparator
 xarm_tail             arm_tail   strobe_b  vdd        vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ decides within 5 ns at ss_cold
-xarm_in_reference     set_rail   reference arm_tail   vdd sky130_fd_pr__pfet_01v8 w=16   l=0.25  ad=4.64   as=4.64   pd=32.58 ps=32.58  $ L=0.25 for headroom at 1.62 V, 4 um2 for offset
-xarm_in_hold          clear_rail hold      arm_tail   vdd sky130_fd_pr__pfet_01v8 w=16   l=0.25  ad=4.64   as=4.64   pd=32.58 ps=32.58  $ L=0.25 for headroom at 1.62 V, 4 um2 for offset
+xarm_in_reference     set_rail   reference arm_tail   vdd sky130_fd_pr__pfet_01v8 w=32   l=0.25  nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  $ L=0.25 for headroom at 1.62 V, 8 um2 for offset
+xarm_in_hold          clear_rail hold      arm_tail   vdd sky130_fd_pr__pfet_01v8 w=32   l=0.25  nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  $ L=0.25 for headroom at 1.62 V, 8 um2 for offset
 xarm_latch_p_set      set        clear     set_rail   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ L=0.15, regenerates with 1.62 V
 xarm_latch_p_clear    clear      set       clear_rail vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ L=0.15, regenerates with 1.62 V
 xarm_latch_n_set      set        clear     vss        vss sky130_fd_pr__nfet_01v8 w=2    l=0.25  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ L=0.25 for matching

@@ -4,7 +4,7 @@
 * The blocks are separate cells, so a deck that includes this file also
 * includes bias.sp, gm.sp, core.sp, quad.sp, lobuf.sp, atten.sp and det.sp.
 
-.subckt nipreuse vdd vddlo vss rfp rfn lop lon ifp ifn g0 g1 g2 test loop tp tn clk det
+.subckt nipreuse vdd vddlo vss rfp rfn lop lon ifp ifn g0 g1 g2 test loop pad tp tn clk det
 
 * Bias
 xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test                    nip_bias
@@ -16,7 +16,7 @@ xquad  vdd   vss   ifp   ifn   g0    g1                                        n
 xlobuf vddlo vss   lop   lon   lbp   lbn                                       nip_lobuf
 
 * Loopback test path
-xatten vdd   vss   tp    tn    rfp   rfn   g0    g1    g2    loop            nip_atten
+xatten vdd   vss   tp    tn    rfp   rfn   g0    g1    g2    loop  pad       nip_atten
 xdet   vdd   vss   ifp   ifn   clk   test  ibdet ithr  det                   nip_det
 
 * Wire load estimates
