@@ -155,3 +155,20 @@ model: layout
 	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
 		signoff sim signoff/nipreuse.toml model --corner $$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# LO leakage
+# ---------------------------------------------------------------------------
+
+.PHONY: loleak
+
+# LO level at the RF pins at tt on the extracted core, outside CI: no locked
+# row reads it, and the core's layout record keeps its figure. signoff sim
+# exits 0 without a figure, so the log is read for it.
+loleak: layout
+	@mkdir -p build/logs
+	signoff sim signoff/nipreuse.toml loleak --corner tt --out build/signoff/loleak \
+		> build/logs/loleak.log 2>&1 || { cat build/logs/loleak.log; exit 1; }
+	@cat build/logs/loleak.log
+	@grep -Eq 'lo_at_rf_dbm=-?[0-9]' build/logs/loleak.log \
+		|| { echo "loleak: no lo_at_rf_dbm figure" >&2; exit 1; }

@@ -31,6 +31,19 @@ NPC = (95, 20)
 TEXT = {LI: 5, MET1: 5, MET2: 5, MET3: 5}
 
 # ---------------------------------------------------------------------------
+# Kit rules met with no margin (um, um2)
+# ---------------------------------------------------------------------------
+
+POLY_SPACE = 0.21            # poly.2
+POLY_ENDCAP = 0.13           # poly.8
+LICON_POLY_ENCLOSURE = 0.08  # licon.8a, poly around a poly contact in one direction
+LICON_DIFF_SPACE = 0.19      # licon.14, poly contact to diffusion
+LICON_PDIFF_SPACE = 0.235    # licon.9 with psdm.5a, poly contact to P+ diffusion
+LI_AREA = 0.0561             # li.6
+IMPLANT_ENCLOSURE = 0.125    # nsd.5a and psd.5a, implant around diffusion and tap
+NWELL_TAP_ENCLOSURE = 0.18   # difftap.10, n-well around an n-tap
+
+# ---------------------------------------------------------------------------
 # Rules and pitches (um)
 # ---------------------------------------------------------------------------
 
@@ -44,15 +57,25 @@ VIA2_SIZE = 0.20
 VIA2_PITCH = 0.40
 SD = 0.29             # source and drain strip between L=0.25 gates
 SD_QUAD = 0.33        # wider strip at L=0.15 so that a gate pad clears its neighbour
-PAD = 0.33            # poly landing pad of a gate contact
-PAD_GAP = 0.11        # diffusion edge to pad
-PAD_GAP_P = 0.155     # the same on PMOS, where a poly contact keeps 0.235 from P+
-ENDCAP = 0.13
 STRIP_M1 = 0.26       # S/D metal 1, wide enough to enclose via1 by 0.055
 GATE_BUS = 0.59
-RING = 0.29           # guard ring tap and li width
-IMPLANT = 0.125
-WELL = 0.18
+RING = 0.29           # guard ring tap, li and metal 1 width
+
+GM_LENGTH = 0.25
+QUAD_LENGTH = 0.15
+
+# Gate pads
+# The pad is the poly contact with its enclosure on all sides, and its li
+# strip, one contact wide, is then exactly the li minimum area. Pads of
+# neighbouring L=0.25 fingers on the same side sit exactly poly.2 apart;
+# a quad pad clears the next finger's poly by 0.03.
+PAD = CUT + 2 * LICON_POLY_ENCLOSURE
+PAD_GAP = LICON_DIFF_SPACE - LICON_POLY_ENCLOSURE
+PAD_GAP_P = LICON_PDIFF_SPACE - LICON_POLY_ENCLOSURE
+
+assert PAD * CUT >= LI_AREA - 1e-9
+assert GM_LENGTH + SD - PAD >= POLY_SPACE - 1e-9
+assert QUAD_LENGTH + SD_QUAD - PAD / 2 - QUAD_LENGTH / 2 >= POLY_SPACE - 1e-9
 
 cell = gdstk.Cell("nip_core")
 
@@ -132,7 +155,8 @@ class Row:
     def draw(self):
         rect(DIFF, self.x0, self.y0, self.x1, self.y1)
         implant = NSDM if self.nmos else PSDM
-        rect(implant, self.x0 - IMPLANT, self.y0 - IMPLANT, self.x1 + IMPLANT, self.y1 + IMPLANT)
+        grow = IMPLANT_ENCLOSURE
+        rect(implant, self.x0 - grow, self.y0 - grow, self.x1 + grow, self.y1 + grow)
 
         # Source and drain strips
         for x in self.strip_x:
@@ -152,8 +176,8 @@ class Row:
                  padded[-1] + CUT / 2 + 0.1, licon_y + CUT / 2 + 0.1)
         for x, (net, side) in zip(self.gate_x, self.gates):
             low, high = self.pad_y(side)
-            bottom = low if side < 0 else self.y0 - ENDCAP
-            top = high if side > 0 else self.y1 + ENDCAP
+            bottom = low if side < 0 else self.y0 - POLY_ENDCAP
+            top = high if side > 0 else self.y1 + POLY_ENDCAP
             rect(POLY, x - self.length / 2, bottom, x + self.length / 2, top)
             rect(POLY, x - PAD / 2, low, x + PAD / 2, high)
             cy = (low + high) / 2
@@ -167,7 +191,8 @@ class Row:
         # End dummies: gate to the outer strip in li
         for index, x in ((0, self.gate_x[0]), (len(self.gates) - 1, self.gate_x[-1])):
             net, side = self.gates[index]
-            if net != self.tie:
+            strip = self.strips[0] if index == 0 else self.strips[-1]
+            if net != self.tie or strip != self.tie:
                 continue
             outer = self.strip_x[0] if index == 0 else self.strip_x[-1]
             low, high = self.pad_y(side)
@@ -198,7 +223,7 @@ class Row:
 # ---------------------------------------------------------------------------
 
 def ring(x0, y0, x1, y1, ntap, shared_bottom=False):
-    """Tap ring whose inner edge is the box; li over the tap.
+    """Tap ring whose inner edge is the box; li and metal 1 over the tap.
 
     A shared bottom side is the top side of the ring below, already drawn.
     """
@@ -209,25 +234,26 @@ def ring(x0, y0, x1, y1, ntap, shared_bottom=False):
     for sx0, sy0, sx1, sy1, end in sides:
         rect(TAP, sx0, sy0, sx1, sy1)
         rect(LI, sx0, sy0, sx1, sy1)
+        rect(MET1, sx0, sy0, sx1, sy1)
         vertical = sy1 - sy0 > sx1 - sx0
         inset_x, inset_y = (0.06, end) if vertical else (end, 0.06)
         cuts(LICON, CUT, LICON_PITCH, sx0 + inset_x, sy0 + inset_y, sx1 - inset_x, sy1 - inset_y)
+        cuts(MCON, CUT, MCON_PITCH, sx0 + inset_x, sy0 + inset_y, sx1 - inset_x, sy1 - inset_y)
     implant = NSDM if ntap else PSDM
-    outer = (x0 - RING - IMPLANT, y0 - RING - IMPLANT, x1 + RING + IMPLANT, y1 + RING + IMPLANT)
-    inner = (x0 + IMPLANT, y0 + IMPLANT, x1 - IMPLANT, y1 - IMPLANT)
+    grow = IMPLANT_ENCLOSURE
+    outer = (x0 - RING - grow, y0 - RING - grow, x1 + RING + grow, y1 + RING + grow)
+    inner = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
     rect(implant, outer[0], outer[1], outer[2], inner[1])
     rect(implant, outer[0], inner[3], outer[2], outer[3])
     rect(implant, outer[0], inner[1], inner[0], inner[3])
     rect(implant, inner[2], inner[1], outer[2], inner[3])
     if ntap:
-        rect(NWELL, outer[0] - WELL + IMPLANT, outer[1] - WELL + IMPLANT,
-             outer[2] + WELL - IMPLANT, outer[3] + WELL - IMPLANT)
+        well = NWELL_TAP_ENCLOSURE - grow
+        rect(NWELL, outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
 
 
 def ring_tie(x, y0, y1):
-    """Metal 1 and via1 on one side of a ring, centred on x."""
-    cuts(MCON, CUT, MCON_PITCH, x - CUT / 2, y0 + 0.06, x + CUT / 2, y1 - 0.06)
-    rect(MET1, x - RING / 2, y0, x + RING / 2, y1)
+    """Via1 from one side of a ring up to a metal 2 band, centred on x."""
     via1_stack(x - RING / 2 - 0.005, y0, x + RING / 2 + 0.005, y1)
 
 
@@ -242,6 +268,27 @@ def strap(x, width, y0, y1, stops):
 # Core
 # ---------------------------------------------------------------------------
 
+# Quad placement
+# The second quad row is the first turned by 180 deg about QUAD_CENTRE, and
+# every LO lead, stub and strap of the quad turns into one of the other
+# phase, so each IF band and strap sees both phases alike.
+QUAD_LOW = 7.89
+QUAD_HIGH = 14.8
+QUAD_WIDTH = 5.0
+QUAD_CENTRE = (QUAD_LOW + QUAD_HIGH + QUAD_WIDTH) / 2
+QUAD_RING = 2.0       # inner half width of the quad's ring
+LO_BUS_END = 1.45     # LO buses end inside the ring and leave it on metal 2
+LO_VIA = 0.45         # length of a bus's via1 landing
+LO_STRAP = 5.6
+STUB_END = 1.6        # stubs stop short of the other phase's bus
+XP_STRAP = 2.7
+XN_STRAP = 3.8
+X_BAND = 4.15
+IFP_STRAP = 0.45
+IFN_STRAP = 1.35
+IF_BAND = 1.65
+
+
 def draw():
     # NMOS transconductors, 20 fingers of 5.5 um and two dummies
     # Drain strips alternate xp, xn and end on xp; PMOS rows end on xn, so
@@ -252,14 +299,18 @@ def draw():
         net, side = ("gnp", 1) if k % 2 == 0 else ("gnn", -1)
         n_gates += [(net, side)] * (1 if k in (0, 10) else 2)
     n_gates += [("vss", -1)]
-    nmos = Row(0.0, 5.5, 0.25, SD, n_strips, n_gates, nmos=True, tie="vss")
+    nmos = Row(0.0, 5.5, GM_LENGTH, SD, n_strips, n_gates, nmos=True, tie="vss")
 
     # Switching quad: two rows of 5 um fingers, the second turned by 180 deg
-    q_strips = ["ifp", "xp", "ifn", "xn", "ifp"]
-    q1_gates = [("lbp", 1), ("lbn", -1), ("lbp", 1), ("lbn", -1)]
-    q2_gates = [("lbn", -1), ("lbp", 1), ("lbn", -1), ("lbp", 1)]
-    quad2 = Row(7.89, 5.0, 0.15, SD_QUAD, q_strips[::-1], q2_gates, nmos=True)
-    quad1 = Row(14.8, 5.0, 0.15, SD_QUAD, q_strips, q1_gates, nmos=True)
+    # Each row ends in a dummy finger whose gate and outer strip are tied to
+    # the end strip in li. It is off at VGS = 0 and shorted, so LVS drops it
+    # and the schematic needs no copy. Its pad sits on the side away from its
+    # neighbour's pad.
+    q_strips = ["ifp", "ifp", "xp", "ifn", "xn", "ifp", "ifp"]
+    q1_gates = [("ifp", -1), ("lbp", 1), ("lbn", -1), ("lbp", 1), ("lbn", -1), ("ifp", 1)]
+    q2_gates = [("ifp", 1), ("lbn", -1), ("lbp", 1), ("lbn", -1), ("lbp", 1), ("ifp", -1)]
+    quad2 = Row(QUAD_LOW, QUAD_WIDTH, QUAD_LENGTH, SD_QUAD, q_strips[::-1], q2_gates, nmos=True, tie="ifp")
+    quad1 = Row(QUAD_HIGH, QUAD_WIDTH, QUAD_LENGTH, SD_QUAD, q_strips, q1_gates, nmos=True, tie="ifp")
 
     # PMOS transconductors, 40 fingers of 5.5 um and two dummies
     p_strips = ["vdd"] + sum((["xn" if k % 2 == 0 else "xp", "vdd"] for k in range(21)), [])
@@ -268,22 +319,23 @@ def draw():
         net, side = ("gpn", -1) if k % 2 == 0 else ("gpp", 1)
         p_gates += [(net, side)] * (1 if k in (0, 20) else 2)
     p_gates += [("vdd", 1)]
-    pmos = Row(23.77, 5.5, 0.25, SD, p_strips, p_gates, nmos=False, tie="vdd")
+    pmos = Row(23.77, 5.5, GM_LENGTH, SD, p_strips, p_gates, nmos=False, tie="vdd")
 
     # Guard rings: substrate around the NMOS row and the quad, well ring
     ring(-6.6, -1.2, 6.6, 6.6, ntap=False)
-    ring(-1.7, 6.6 + RING, 1.7, 21.0, ntap=False, shared_bottom=True)
+    ring(-QUAD_RING, 6.6 + RING, QUAD_RING, 21.0, ntap=False, shared_bottom=True)
     ring(-12.0, 22.57, 12.0, 30.47, ntap=True)
 
     # NMOS bands, gate buses and substrate ties
+    # The gate buses stay inside the ring, whose metal 1 closes around them.
     edge_n = 6.6 + RING
     nmos.band("vss", 0.15, 1.55, -edge_n, edge_n)
     nmos.band("xn", 2.05, 3.45, -5.8, 5.8)
     nmos.band("xp", 3.95, 5.35, -5.8, 5.8)
     for x in (-6.6 - RING / 2, 6.6 + RING / 2):
         ring_tie(x, 0.15, 1.55)
-    gnn_bus = nmos.gate_bus("gnn", -7.4, 7.4)
-    gnp_bus = nmos.gate_bus("gnp", -7.4, 7.4)
+    gnn_bus = nmos.gate_bus("gnn", -6.3, 6.3)
+    gnp_bus = nmos.gate_bus("gnp", -6.3, 6.3)
 
     # PMOS bands, gate buses and well ties
     edge_p = 12.0 + RING
@@ -292,8 +344,8 @@ def draw():
     pmos.band("vdd", 27.72, 29.12, -edge_p, edge_p)
     for x in (-12.0 - RING / 2, 12.0 + RING / 2):
         ring_tie(x, 27.72, 29.12)
-    gpn_bus = pmos.gate_bus("gpn", -12.8, 12.8)
-    gpp_bus = pmos.gate_bus("gpp", -12.8, 12.8)
+    gpn_bus = pmos.gate_bus("gpn", -11.7, 11.7)
+    gpp_bus = pmos.gate_bus("gpp", -11.7, 11.7)
 
     # Quad bands: each row is the other turned, so the bands are too
     rows = {}
@@ -305,32 +357,50 @@ def draw():
             else:
                 y0 = base + 1.2 * k
                 y1 = y0 + 0.8
-            x0, x1 = {"ifp": (-4.95, 1.2), "ifn": (-1.2, 4.95)}.get(net, (-3.95, 3.95))
-            row.band(net, y0, y1, x0, x1)
+            half = IF_BAND if net in ("ifp", "ifn") else X_BAND
+            row.band(net, y0, y1, -half, half)
             rows.setdefault(net, []).append((y0, y1))
 
-    # LO buses of the quad, each net's two buses joined on its own side
-    for net, x_strap in (("lbp", -5.6), ("lbn", 5.6)):
-        spans = []
-        for row in (quad1, quad2):
-            x0, x1 = (x_strap - 0.35, 1.5) if x_strap < 0 else (-1.5, x_strap + 0.35)
-            low, high = row.gate_bus(net, x0, x1)
-            rect(MET2, x_strap - 0.35, low, x_strap + 0.35, high)
-            via1_stack(x_strap - 0.35, low, x_strap + 0.35, high)
-            spans.append((low, high))
-        strap(x_strap, 0.6, min(s[0] for s in spans), max(s[1] for s in spans), spans)
+    # LO buses, leads and stubs
+    # Each bus leaves the ring as a metal 2 lead to its phase's strap. Where
+    # a bus of the other phase stands, a stub of the same lead shape hangs
+    # from the strap, so the rings and gate buses above and below see both
+    # phases alike.
+    spans = {"lbp": [], "lbn": []}
+    for row in (quad1, quad2):
+        for net in ("lbp", "lbn"):
+            sign = -1 if net == "lbp" else 1
+            low, high = row.gate_bus(net, -LO_BUS_END, LO_BUS_END)
+            inner = sign * (LO_BUS_END - LO_VIA)
+            outer = sign * (LO_STRAP + 0.35)
+            rect(MET2, min(inner, outer), low, max(inner, outer), high)
+            via1_stack(min(inner, sign * LO_BUS_END), low, max(inner, sign * LO_BUS_END), high)
+            spans[net].append((low, high))
 
-    # Source nodes and IF outputs in metal 3; both IF straps span the ifp
-    # bands so that the two outputs carry equal wire
+            other = "lbn" if net == "lbp" else "lbp"
+            stub_inner = -sign * STUB_END
+            stub_outer = -sign * (LO_STRAP + 0.35)
+            if row is quad1 and net == "lbp" or row is quad2 and net == "lbn":
+                rect(MET2, min(stub_inner, stub_outer), low, max(stub_inner, stub_outer), high)
+                spans[other].append((low, high))
+    for net, x_strap in (("lbp", -LO_STRAP), ("lbn", LO_STRAP)):
+        strap(x_strap, 0.6, min(s[0] for s in spans[net]), max(s[1] for s in spans[net]), spans[net])
+
+    # Source nodes in metal 3, one strap of each on either side
     xp_stops = [(3.95, 5.35), (25.82, 27.22)] + rows["xp"]
     xn_stops = [(2.05, 3.45), (23.92, 25.32)] + rows["xn"]
-    for x in (-2.4, 2.4):
+    for x in (-XP_STRAP, XP_STRAP):
         strap(x, 0.6, 3.95, 27.22, xp_stops)
-    for x in (-3.6, 3.6):
+    for x in (-XN_STRAP, XN_STRAP):
         strap(x, 0.6, 2.05, 25.32, xn_stops)
-    ifp_span = (rows["ifp"][1][0], rows["ifp"][0][1])
-    strap(-4.6, 0.6, ifp_span[0], ifp_span[1], rows["ifp"])
-    strap(4.6, 0.6, ifp_span[0], ifp_span[1], rows["ifn"])
+
+    # IF outputs in metal 3, two straps each, placed alike about the centre
+    # so that the turned row maps each net's straps onto themselves
+    if_span = (rows["ifp"][1][0], rows["ifp"][0][1])
+    for x in (-IFP_STRAP, IFP_STRAP):
+        strap(x, 0.6, if_span[0], if_span[1], rows["ifp"])
+    for x in (-IFN_STRAP, IFN_STRAP):
+        strap(x, 0.6, if_span[0], if_span[1], rows["ifn"])
 
     # Port and probe labels
     label(MET2, "vdd", 0.0, 28.42)
@@ -339,12 +409,12 @@ def draw():
     label(MET1, "gnn", 0.0, sum(gnn_bus) / 2)
     label(MET1, "gpp", 0.0, sum(gpp_bus) / 2)
     label(MET1, "gpn", 0.0, sum(gpn_bus) / 2)
-    label(MET3, "lbp", -5.6, 13.8)
-    label(MET3, "lbn", 5.6, 13.8)
-    label(MET3, "ifp", -4.6, 13.8)
-    label(MET3, "ifn", 4.6, 13.8)
-    label(MET3, "xp", -2.4, 13.8)
-    label(MET3, "xn", -3.6, 13.8)
+    label(MET3, "lbp", -LO_STRAP, QUAD_CENTRE)
+    label(MET3, "lbn", LO_STRAP, QUAD_CENTRE)
+    label(MET3, "ifp", -IFP_STRAP, QUAD_CENTRE)
+    label(MET3, "ifn", IFN_STRAP, QUAD_CENTRE)
+    label(MET3, "xp", -XP_STRAP, QUAD_CENTRE)
+    label(MET3, "xn", -XN_STRAP, QUAD_CENTRE)
 
 
 def main():
