@@ -293,6 +293,23 @@ on the drawn core.
    raw file. The margin now comes from node voltages and replica switches
    in the bench (design review finding R3).
 
+5.4 LO at -77.8 dBm on the RF port
+   The LO leakage testbench (``signoff sim signoff/nipreuse.toml loleak
+   --corner tt`` at commit f3c3af4) read -77.85 dBm on the extracted core
+   against -155 dBm on the schematic. Each IF strap ran beside one LO strap,
+   so ifp coupled 1.20 fF to lbp and 0.37 fF to lbn, and the lowest LO bus
+   ran 0.9 um from the gnp bus with only the ring's li between, so gnp
+   coupled 0.305 fF to lbn and gnn 0.005 fF. The LO wiring is now drawn so that the turned quad row
+   exchanges the two phases, with metal 1 on the rings between the quad and
+   the gate buses. Every IF, gate and source net is within 30% between the
+   phases, and the testbench reads -120.73 dBm at tt (commit af5ed4e).
+
+5.5 Quad dummies on vss refused by LVS
+   The first quad dummies had their gate on vss and both strips on ifp.
+   LVS drops only a dummy whose terminals are all on one net, so it counted
+   one more nfet_01v8 in the layout than in the schematic. The dummy's gate
+   is now tied to the end strip as well, which keeps it off at VGS = 0.
+
 6 Benches
 ---------
 
