@@ -5,9 +5,11 @@ nipreuse model bench: Taylor series of the transconductor and the quad current
 
 * Conditions
 * The transconductor's tone (-20 dBm, 44.7 mV peak differential at the
-* pins) runs for ten RF periods with the quad's source nodes held still, and
-* the last five are kept. The transconductor is so linear that its third
-* harmonic at -30 dBm is below the simulator's noise.
+* pins) runs with the quad's source nodes held still, and five RF periods
+* are kept from 140 ns. The tone starts at the operating point, and while
+* the gate networks (2 pF x 10 kohm, 3 pF x 3 kohm) settle their transient
+* reads as a third-order term that flips the sign of a3 at -30 dBm, so the
+* window opens after seven time constants of the slower network.
 *
 * The quad current is read with the source nodes free, from two tones of
 * equal power at 910 and 915 MHz, at -40 and then -35 dBm per tone, the
@@ -25,7 +27,7 @@ nipreuse model bench: Taylor series of the transconductor and the quad current
 * Transconductor, one tone
 alter @vrfp[sin] = [ 0 0.0447 905e6 ]
 alter @vrfn[sin] = [ 0 -0.0447 905e6 ]
-tran 5p 11.05n 5n
+tran 5p 145.525n 139n
 write taylor_short.raw
 
 * Quad current, two tones at each level

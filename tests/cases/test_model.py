@@ -2,6 +2,7 @@
 # test_model.py   arithmetic of the Python model
 # ---------------------------------------------------------------------------
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -64,6 +65,41 @@ def test_im3_meets_the_fundamental_at_iip3():
     assert equations.im3_dbc(15e-3, -2.0, -40.0) == pytest.approx(-53.979, abs=1e-3)
     p_iip3 = -40.0 - equations.im3_dbc(15e-3, -2.0, -40.0) / 2
     assert p_iip3 == pytest.approx(equations.iip3_dbm(15e-3, -2.0), abs=1e-9)
+
+
+# Transconductor series from the Taylor run
+
+def write_short_circuit(path, time, voltage, current):
+    names = ["time", "v(rfp)", "v(rfn)", "i(vshortp)", "i(vshortn)"]
+    text = ["Title: one tone", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
+    text += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    text.append("Values:")
+    for index, row in enumerate(zip(time, voltage / 2, -voltage / 2, -current / 2, current / 2)):
+        text.append(f"{index}\t" + "\n\t".join(f"{value:.15e}" for value in row))
+    path.write_text("\n".join(text) + "\n")
+
+
+def test_taylor_file_reads_only_the_last_five_periods(tmp_path):
+    # A settling term before the window must not reach the coefficients
+    time = np.arange(139e-9, 145.525e-9 + 1e-13, 2e-12)
+    voltage = 0.0447 * np.cos(2 * np.pi * RF * time)
+    current = 15e-3 * voltage + 2e-3 * voltage ** 2 - 8e-3 * voltage ** 3
+    early = time < 145.525e-9 - 5 / RF - 10e-12
+    current[early] += 5.0 * voltage[early] ** 3
+    write_short_circuit(tmp_path / "short.raw", time, voltage, current)
+    series = blocks.taylor(tmp_path / "short.raw", "i(vshortp)", "i(vshortn)", -1)
+    assert series.a1.real == pytest.approx(15e-3, rel=1e-4)
+    assert series.a3.real == pytest.approx(-8e-3, rel=0.02)
+
+
+def test_taylor_window_opens_after_five_time_constants():
+    # The slower gate network is 2 pF x 10 kohm on the NMOS gates
+    deck = (pathlib.Path(__file__).resolve().parents[2] / "benches/model/taylor.sp").read_text()
+    runs = [line.split() for line in deck.splitlines() if line.strip().startswith("tran ")]
+    stop = float(runs[0][2].rstrip("n")) * 1e-9
+    start = stop - blocks.TAYLOR_PERIODS / blocks.F_RF
+    assert start >= 5 * 2e-12 * 10e3
 
 
 # Two-tone intermodulation
