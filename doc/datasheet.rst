@@ -449,7 +449,10 @@ third-order series of the differential voltage v at the RF pins,
    i(v) = a1 v + a2 v^2 + a3 v^3
 
 with a1 from ``.ac`` at 905 MHz and a2, a3 from the second and third
-harmonics of a -20 dBm tone, the quad's source nodes being held at RF. A
+harmonics of a -20 dBm tone, the quad's source nodes being held at RF. The
+harmonics are read over five RF periods from 140 ns, seven time constants
+of the NMOS gate network (2 pF x 10 kohm) after the tone starts, because
+the settling gate bias reads as a third-order term. A
 share eta of that current enters the quad (``.ac`` at 905 MHz with the
 source nodes free), the square-wave commutation of the LO converts it with
 2/pi, and Z_IF(k) is the differential load of code k at 5 MHz with the
@@ -461,10 +464,18 @@ The conversion gain and IIP3 are
    G(k)  = (2/pi) |eta a1| |Z_IF(k)|
    A_IP3 = sqrt(4/3 |b1 / b3|),   P_IP3 = A_IP3^2 / (2 x 100 ohm)
 
-IIP3 is taken from the series b1 v + b2 v^2 + b3 v^3 of the current that
-enters the quad (source nodes free), because the transconductor's own
-series is far more linear (a1 and a3 give +11 to +14 dBm, printed as
-transconductor_iip3_dbm) than the current that the switches pass. Two tones
+The model departs here from the specification's, which takes IM3 from
+the transconductor's third-order series. The gain reduces to eta a1, the
+current that enters the quad over the pin voltage, which is the quad's
+input admittance seen from the pins (12.09 mS at tt, against a1 =
+15.45 mS). IIP3 is taken from the series b1 v + b2 v^2 + b3 v^3 of the
+current that enters the quad (source nodes free), because the
+transconductor's own series is far more linear than the current that the
+switches pass. At tt the transconductor's a1 and a3 give +11.0 dBm
+(transconductor_iip3_dbm, +10.3 to +11.7 dBm over the corners) and the
+quad's current gives -11.6 dBm (iip3_dbm), both from the model bench at
+commit 8f1d81c (model, core extracted), against -10.4 dBm from the iip3
+bench (transistors, extracted core, CI run of commit ae7aeef). Two tones
 of equal power at 910 and 915 MHz drive the pins at -40 and -35 dBm per
 tone, and the current is read at 905 MHz (2 x 910 - 915) and at 910 MHz over
 200 ns, so that b3 = I(905 MHz) / ((3/4) A^3) at -40 dBm, and b1 is the
@@ -517,15 +528,24 @@ with the model's IIP3 and noise estimate.
      - 13.0
      - -10.3
 
-The model agrees with the transistors within 0.56 dB at every code and
-corner, against the specification's 1 dB. The error is largest at the top
+The model bench at commit 8f1d81c, run at each corner with the settled
+Taylor window, gave these figures again within 0.01 dB. The model agrees
+with the transistors within 0.56 dB at every code and corner, against the
+specification's 1 dB. The error is largest at the top
 code and the fast corners, which points at the quad's output conductance
 while it switches (both switches of a pair conduct near each LO
 crossing), a term that the static load leaves out. eta is 0.75 to 0.82.
 The model's IIP3 is -11.6 dBm at tt against -10.4 dBm from the transistor
-iip3 bench. The 1.2 dB has not been traced; the model holds the quad in a
-static switch state and leaves out the CMFB loop's response to the 5 MHz
-envelope of the two tones.
+iip3 bench, and the gap lies on the quad's input side. In runs at tt with
+the circuit of commit 8f1d81c (core extracted), the held quad's other
+switch state moved the model's IIP3 by 0.01 dB, and the iip3 bench at the
+low code, with 11.6 dB less IF swing and the same quad current, read
+-10.58 dBm against -10.40 dBm at the top code, so the IF side accounts for
+at most 0.18 dB. The remaining 1.0 dB is the difference
+between the current that enters a switching quad and one held in a static
+state, which the model leaves out, so its IIP3 reads about 1 dB low. These
+runs, the settled series and the model under a circuit fault are given in
+the Model record of the nipreuse down-converter, sections 2 to 4.
 
 8 Noise estimate
 ----------------

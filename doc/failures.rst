@@ -451,3 +451,36 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    20 ps (35 s) after 25 ns of settling. The remaining 1.2 dB has not been
    traced. The held quad leaves out the LO switching and the CMFB loop's
    response at the 5 MHz envelope.
+
+8.8 Transconductor's a3 read while the gate networks settled
+   The Taylor run started its tone at the operating point and read the
+   harmonics from 5.5 to 11.05 ns, while the gate networks (2 pF x 10 kohm
+   on the NMOS gates, 3 pF x 3 kohm on the PMOS gates) were still settling.
+   Their transient reads as a third-order term, and it caused the sign
+   change of 8.5. A copy of the Taylor deck at tt (blocks as schematic, core
+   extracted) that ran each tone for 205 ns gave a3 = -6.45 mS/V^2 at
+   -20 dBm and +8.85 mS/V^2 at -30 dBm in that early window, and -8.16 and
+   -8.27 mS/V^2 over five periods from 100 ns, five time constants of the
+   NMOS network. From 140 and from 200 ns a3 is -8.15 mS/V^2 at -20 dBm
+   and -8.20 mS/V^2 at -30 dBm, so the settled series agrees within 1%
+   between the levels and the transconductor's own IIP3 is +11.0 dBm at
+   both. The Taylor run now
+   keeps five periods from 140 ns, seven time constants, and a test checks
+   that its window opens after five.
+
+8.9 Model IIP3 1.2 dB below the iip3 bench
+   The model read -11.57 dBm at tt against -10.40 dBm from the iip3 bench
+   (design failure 8.7). Two runs at tt with the circuit and benches of
+   commit 8f1d81c (circuit unchanged since ae7aeef, core extracted) placed
+   the gap at the quad's input. The held two-tone
+   bench in the other switch state gave -11.585 dBm against -11.571 dBm
+   (slope 3.125 in both), so the choice of state accounts for 0.01 dB. The
+   iip3 bench at the low code, with 11.6 dB less IF swing (12.17 against
+   23.80 dB of gain) and the same quad current, gave -10.58 dBm against
+   -10.40 dBm at the top code (slopes 3.12 and 3.12), so the IF side,
+   including the CMFB loop's response to the IF envelope, accounts for at
+   most 0.18 dB. About 1.0 dB therefore lies in the current that enters the
+   quad, which is more linear with the LO switching than with one switch of
+   each pair held on. The model keeps the held quad, so its IIP3 reads about
+   1 dB low, on the safe side of the stretch limit, and the departure is
+   stated with the model.

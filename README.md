@@ -83,6 +83,20 @@ LVS (12 devices, 10 ports, 833 um2, 175 fF of wiring). Both configurations
 ended in SIGNOFF PASS. The pending list keeps two targets of the project's
 own, neither of them a row of the specification.
 
+The Python model (`model/`, bench `model`) departs from the specification's
+model, which takes IM3 from the transconductor's third-order series. Its
+gain reduces to eta a1, the quad's input admittance seen from the pins,
+and its IIP3 comes from the two-tone current that enters the quad, because
+the transconductor's own series is far more linear. At commit 8f1d81c the
+model bench (model, core extracted) gave a transconductor IIP3 of
++11.0 dBm at tt and +10.3 to +11.7 dBm over the corners, taken after the
+gate networks settle, and a model IIP3 of -11.6 dBm at tt from the quad's
+current. The iip3 bench reads -10.4 dBm at tt on the transistors
+(extracted core, in the CI run above and again at 8f1d81c). The 1.2 dB gap
+lies on the quad's input side, because the iip3 bench at the low code,
+with 11.6 dB less IF swing, read -10.58 dBm at tt at 8f1d81c, only 0.18 dB
+from the top code (datasheet, section 7).
+
 The common-mode step bench (`make cmstep`, not run by `signoff run` because
 no locked row reads it) gave the figures below at commit fcae6dd, each from
 `signoff sim signoff/nipreuse.toml cmstep` at one corner with the extracted
