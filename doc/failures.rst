@@ -472,15 +472,16 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    The model read -11.57 dBm at tt against -10.40 dBm from the iip3 bench
    (design failure 8.7). Two runs at tt with the circuit and benches of
    commit 8f1d81c (circuit unchanged since ae7aeef, core extracted) placed
-   the gap at the quad's input. The held two-tone
-   bench in the other switch state gave -11.585 dBm against -11.571 dBm
-   (slope 3.125 in both), so the choice of state accounts for 0.01 dB. The
-   iip3 bench at the low code, with 11.6 dB less IF swing (12.17 against
-   23.80 dB of gain) and the same quad current, gave -10.58 dBm against
-   -10.40 dBm at the top code (slopes 3.12 and 3.12), so the IF side,
-   including the CMFB loop's response to the IF envelope, accounts for at
-   most 0.18 dB. About 1.0 dB therefore lies in the current that enters the
-   quad, which is more linear with the LO switching than with one switch of
-   each pair held on. The model keeps the held quad, so its IIP3 reads about
-   1 dB low, on the safe side of the stretch limit, and the departure is
-   stated with the model.
+   the gap at the quad's input. The held two-tone bench in the other switch
+   state gave -11.585 dBm against -11.571 dBm (slope 3.125 in both), so the
+   choice of state accounts for 0.01 dB. The iip3 bench at the low code,
+   with 11.6 dB less IF swing (12.17 against 23.80 dB of gain) and the same
+   quad current, gave -10.58 dBm against -10.40 dBm at the top code (slopes
+   3.12 and 3.12), so the differential IF side accounts for at most 0.18
+   dB. About 1.0 dB therefore lies in the current that enters the quad,
+   which is more linear with the LO switching than with one switch of each
+   pair held on. The CMFB loop's response to the IF common mode is the same
+   at both codes and is kept in the held bench, so these runs do not
+   separate it. The model keeps the held quad, so its IIP3 reads about 1 dB
+   low, on the safe side of the stretch limit, and the departure is stated
+   with the model.

@@ -155,11 +155,15 @@ In the iip3 runs the gain from 905 to 5 MHz was 23.80 dB at g2 and
 59.8 mV peak at g2 and 17.9 and 17.7 mV peak at g0.
 
 The switch state moves the model's IIP3 by 0.01 dB. The low code gives
-the quad the same current and 11.6 dB less IF swing, and moves the
-transistors' IIP3 by 0.18 dB, so the output side of the quad (the IF
-load, the switches' drain swing and the CMFB loop's response to the IF
-envelope) accounts for at most 0.18 dB of the gap. By elimination the
-remaining 1.0 dB comes from the input side. The current that a switching
+the quad the same current and 11.6 dB less differential IF swing, and
+moves the transistors' IIP3 by 0.18 dB, so the output side of the quad
+(the load, the shunts and the switches' drain swing) accounts for at most
+0.18 dB of the gap. The shunts are differential, so the IF common mode and
+the CMFB loop's response to its 5 MHz envelope are the same at both codes
+and this run does not test them. The held bench keeps the same loop, load
+and common-mode current, so that response is in the model as well, but no
+run with the loop opened in both benches has been made. The remaining
+1.0 dB is therefore placed on the input side. The current that a switching
 quad takes in is more linear than that of a quad held with one switch of
 each pair on, and the model keeps the held quad, so its IIP3 reads about
 1 dB low. Which part of the switching makes the difference has not been

@@ -94,8 +94,8 @@ gate networks settle, and a model IIP3 of -11.6 dBm at tt from the quad's
 current. The iip3 bench reads -10.4 dBm at tt on the transistors
 (extracted core, in the CI run above and again at 8f1d81c). The 1.2 dB gap
 lies on the quad's input side, because the iip3 bench at the low code,
-with 11.6 dB less IF swing, read -10.58 dBm at tt at 8f1d81c, only 0.18 dB
-from the top code (datasheet, section 7).
+with 11.6 dB less differential IF swing, read -10.58 dBm at tt at
+8f1d81c, only 0.18 dB from the top code (datasheet, section 7).
 
 The common-mode step bench (`make cmstep`, not run by `signoff run` because
 no locked row reads it) gave the figures below at commit fcae6dd, each from
