@@ -541,13 +541,14 @@ the circuit of commit 8f1d81c (core extracted), the held quad's other
 switch state moved the model's IIP3 by 0.01 dB, and the iip3 bench at the
 low code, with 11.6 dB less differential IF swing and the same quad
 current, read -10.58 dBm against -10.40 dBm at the top code, so the
-differential IF side accounts for at most 0.18 dB. The CMFB loop's response
-to the IF common mode, which both codes and the held bench share, is not
-separated by these runs. The remaining 1.0 dB is the difference
-between the current that enters a switching quad and one held in a static
-state, which the model leaves out, so its IIP3 reads about 1 dB low. These
-runs, the settled series and the model under a circuit fault are given in
-the Model record of the nipreuse down-converter, sections 2 to 4.
+differential IF side accounts for at most 0.18 dB. Holding the CMFB
+amplifier's output still in the held bench raised the model's IIP3 by 0.29
+dB, to 0.88 dB below the transistors. The remaining 1.0 dB is the
+difference between the current that enters a switching quad and one held
+in a static state, which the model leaves out, so its IIP3 reads about 1
+dB low. These runs, the settled series and the model under a circuit fault
+are given in the Model record of the nipreuse down-converter, sections 2
+to 4.
 
 8 Noise estimate
 ----------------

@@ -481,7 +481,9 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    dB. About 1.0 dB therefore lies in the current that enters the quad,
    which is more linear with the LO switching than with one switch of each
    pair held on. The CMFB loop's response to the IF common mode is the same
-   at both codes and is kept in the held bench, so these runs do not
-   separate it. The model keeps the held quad, so its IIP3 reads about 1 dB
-   low, on the safe side of the stretch limit, and the departure is stated
-   with the model.
+   at both codes. In a copy of the held bench with 1 F holding the CMFB
+   output, the model read -11.28 dBm, so the loop costs the held quad 0.29
+   dB, and without it the held quad still reads 0.88 dB below the
+   transistors. The full circuit was not run with the loop held. The model
+   keeps the held quad, so its IIP3 reads about 1 dB low, on the safe side
+   of the stretch limit, and the departure is stated with the model.

@@ -119,7 +119,9 @@ The model's IIP3 at tt is 1.17 dB below the iip3 bench's. The runs in the
 table below locate the gap, all at tt with the circuit of commit 8f1d81c
 (unchanged since ae7aeef). The held rows are the model's two-tone block
 bench (blocks as schematic, core extracted), the second of them a copy of
-the deck with the other switch state. Their current is read at the quad's
+the deck with the other switch state and the third a copy in which 1 F
+from the CMFB amplifier's output to ground holds the PMOS gate bias at its
+operating point. Their current is read at the quad's
 drains, whose IF nodes carry almost no swing at RF. The iip3 rows are the
 full circuit with the extracted core, the low code from a copy of the iip3
 deck with code = 0, because the deck does not write ``{code}`` for
@@ -141,6 +143,10 @@ deck with code = 0, because the deck does not write ``{code}`` for
      - -11.585
      - -11.896
      - 3.125
+   * - Held quad, state 1, CMFB output held by 1 F
+     - -11.277
+     - -11.526
+     - 3.101
    * - iip3 bench, top code g2
      - -10.398
      - -10.709
@@ -160,10 +166,13 @@ moves the transistors' IIP3 by 0.18 dB, so the output side of the quad
 (the load, the shunts and the switches' drain swing) accounts for at most
 0.18 dB of the gap. The shunts are differential, so the IF common mode and
 the CMFB loop's response to its 5 MHz envelope are the same at both codes
-and this run does not test them. The held bench keeps the same loop, load
-and common-mode current, so that response is in the model as well, but no
-run with the loop opened in both benches has been made. The remaining
-1.0 dB is therefore placed on the input side. The current that a switching
+and this run does not test them. Holding the CMFB output still raises the
+held quad's IIP3 by 0.29 dB, so the loop's response to the envelope is in
+the model, and even without it the held quad reads 0.88 dB below the
+transistors. The full circuit was not run with the loop held, because its
+operating point with the LO static is not the running one, so the loop
+could still act differently there. The remaining 1.0 dB is therefore
+placed on the input side. The current that a switching
 quad takes in is more linear than that of a quad held with one switch of
 each pair on, and the model keeps the held quad, so its IIP3 reads about
 1 dB low. Which part of the switching makes the difference has not been
