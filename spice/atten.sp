@@ -11,14 +11,15 @@
 *   V_k = V_S x R_T / (R_S + R_H + R_BY + R_k + R_ON + R_T),   2 V_k = A / G_k,
 * with V_S = 200 mV (open circuit), R_S = R_T = 50 ohm, R_H = 340 ohm,
 * R_BY = 22 ohm of closed bypass and R_ON = 48 ohm. V_k is the level at each
-* RF pin, which the code's gain G_k turns into A = 34 mV at the IF pins. That
-* puts the loop-closed IF 2.7 dB over the detector's design level, in the
-* middle of the window between the own-level and weakened strobes. The
-* entries were set by simulation at tt against each code's own gain, not
-* steps of exactly 6 dB, so that the three codes land on one level.
-.param string0 = 1775
-.param string1 = 3875
-.param string2 = 7693
+* RF pin, which the code's gain G_k turns into A = 38 mV at the IF pins at
+* tt. A was set with the selftest bench so that the own-level strobe at
+* ff_hot and the weakened strobe at ss_cold, the two ends of the loopback
+* level's spread, keep about equal margins in dB. The entries follow each
+* code's own gain at tt, not steps of exactly 6 dB, so that the three codes
+* land on one level.
+.param string0 = 1550
+.param string1 = 3443
+.param string2 = 6886
 
 * Resistor unit
 * Head and pad are built from one res_high_po unit, 4 x 1.73 um (about
