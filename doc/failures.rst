@@ -168,8 +168,13 @@ on the schematic.
    0.42/20 um devices in series charged the kick node, which the ramp's end
    had pulled to -0.4 V, with a few tens of nA. The two pull-up devices are
    now 0.42/4 um, and at tt ibcm is within 2% 0.13 us after the ramp's end
-   (scratch transients of the bias block alone). xnsense still holds the
-   kick node under 30 mV at every corner, and the bias block bench gives
+   (scratch transients of the bias block alone). xnsense holds the kick
+   node far below the 0.4 V at which xnkick would conduct, but not under
+   30 mV at every corner as first written here: a scratch transient of the
+   bias block alone on fixed loads, 4 us after a 10 us ramp at commit
+   5a2f7a1, left 42.3 mV at ff_cold, 28.1 mV at ff_hot, 10.9 mV at tt and
+   under 4 mV at the ss corners, and the whole circuit left 36.3 mV at
+   ff_hot (ff, low resistors, 85 C, 1.98 V). The bias block bench gives
    the same output currents to four digits at all five corners.
 
 3 LO buffer
@@ -263,10 +268,44 @@ detector and the attenuator on the schematic.
    pass_mask = 4 at tt, because the hold, charged by the IF of 4.13, stayed
    2.1 and 6.6 mV above the reference at the absent strobes of codes 1 and
    0. It needed 1.25 us at tt and 2.14 us at ss_cold to forget that tone.
-   With the loopback level corrected it needs 0.45 us at tt, 0.60 us at
-   ss_hot and 0.92 us at ss_cold, and the detector is ready 1.46 us after
+   With the loopback level corrected it needs 0.44 us at tt, 0.60 us at
+   ss_hot and 0.93 us at ss_cold (0.932 us, selftest bench at 3d162e7), and the detector is ready 1.46 us after
    test at ss_cold. The sequencer now waits 20 cycles for ready, 14 to
    forget and 4 to attack (slowest attack 81 ns at ss_hot).
+
+
+4.15 Pad loss of 4.1 to 5.0 dB, different at each code
+   The first pad was a matched tee of 830 ohm image impedance built from
+   500 ohm units, with a 32 um bypass switch. In .ac at 905 MHz (scratch
+   deck of the attenuator into the 50 ohm termination, five corners) it
+   took 4.1 to 5.0 dB, 0.4 dB less at the top code than at the low code,
+   against 5.2 to 5.3 dB and 0.01 dB between codes at 1 MHz. The bypass
+   switch's gate capacitance at 830 ohm formed a pole near the RF. The pad
+   now has an image impedance of about 360 ohm, from 4 x 1.73 um units, and
+   its shunt is 2.33 units, which gives 5.0 to 5.5 dB over the corners and
+   at most 0.09 dB between codes.
+
+4.16 Trip always present at ss_hot with 2 pF coupling
+   With the preamp pair at four times its area the coupling divider lost
+   1.2 dB, so the coupling capacitors were doubled to 2 pF. The trip bench
+   then found the detector 'present' at its lowest tone in all eight
+   samples at ss_hot: the gate bias resistors of 300 kohm gave a 0.66 us
+   time constant, and the preamp's gates had not settled to the replica's
+   level at the first strobe. The bias resistors are now 150 kohm, which
+   keeps the 0.5 MHz high-pass corner, and the trip bench gives -0.70 to
+   +1.25 dB over the five corners with samples.
+
+4.17 Loopback centred from the trip bench left 0.26 dB at ff_hot
+   The taps were first set for 34 mV at the IF, from the old runs' gains
+   and the trip bench's trip points, which placed the loop-closed IF
+   1.8 dB over the trip point at ff_hot. The selftest bench at ff_hot gave
+   2.9 mV of margin at the top code's own-level strobe (0.26 dB, estimated
+   from the two loop-closed strobes), against 2.18 dB at the weakened
+   strobe at ss_cold. In the loop the detector needed about 0.9 dB more
+   than the trip bench predicted. The trip bench drives a clean current
+   into the IF node, and the two-strobe estimate reads low where the
+   preamp compresses; which of the two accounts for more was not run. The
+   taps were raised by 0.9 dB, to 38 mV at tt.
 
 5 Layout
 --------

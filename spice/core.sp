@@ -38,12 +38,14 @@ xmdp2  xn    vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=1
 + ad=0.7975 as=1.595 pd=5.79 ps=11.58
 
 * Switching quad
-* I_REM = 0.2 mA per side through one switch at a time: 20 uA/um, gm/ID 11,
-* 1/gm about 450 ohm against 2.7 kohm at the source node, so 86% of the RF
-* current enters the quad. Each switch is two 5 um fingers on opposite
+* I_REM = 0.17 mA per side (0.4 V across the 2.36 kohm load) through one
+* switch at a time: 17 uA/um, gm/ID about 11, 1/gm about 530 ohm against 2.7 kohm
+* at the source node. The source node's capacitance takes a further share,
+* and the model bench at tt gives eta x a1 = 12.1 mS against a1 = 15.5 mS,
+* so 78% of the RF current enters the quad. Each switch is two 5 um fingers on opposite
 * corners of a cross-quad; xm1 and xm3 own the rows' end drains.
 xm1    ifp   lbp   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=3.3 as=1.65 pd=21.32 ps=10.66                              $ gm/ID 11 at 0.2 mA
++ ad=3.3 as=1.65 pd=21.32 ps=10.66                              $ gm/ID about 11 at 0.17 mA
 xm2    ifn   lbn   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.65 as=1.65 pd=10.66 ps=10.66
 xm3    ifp   lbn   xn    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
