@@ -608,13 +608,21 @@ it.
 ---------
 
 The transconductors and the quad form the common-centroid core nip_core,
-drawn shape by shape by layout/core.py (gdstk). It measures 25.6 by 32.6 um
-(833 um2). Each transconductor pair is drawn as ABBA rows with dummies at
-the row ends, the quad as a cross-coupled array, and the ports xp and xn
-are labelled on metal 3. The core passes the kit's KLayout DRC deck and
-Magic's full rules and matches its schematic in LVS (12 devices, 10
-ports, 175 fF of wiring) in the CI run of commit ae7aeef. Its
-extracted netlist (capacitance only) is simulated in every full-circuit
-bench. The plot below is made by ``make layout-png`` and committed.
+drawn shape by shape by layout/core.py (gdstk). It measures 24.9 by 32.6 um
+(811.9 um2). Each transconductor pair is drawn as ABBA rows with dummies at
+the row ends, the quad as a cross-coupled array with a dummy at both ends
+of each row, and the ports xp and xn are labelled on metal 3. Every guard
+ring is tied on metal 1 along its whole length. The LO buses leave the
+quad's ring on metal 2 with stubs of the opposite phase, so that each IF
+node couples equally to both LO phases, and the constructs drawn at a
+rule's limit take named constants from the kit's rules. On layout commit
+af5ed4e the core passed the kit's KLayout DRC deck and Magic's full rules
+and matched its schematic in LVS (12 devices, 10 ports, 186.5 fF of
+wiring) in ``signoff run signoff/core.toml``. Its extracted netlist
+(capacitance only) is simulated in every full-circuit bench. The layout
+record (doc/layout.rst) gives the coupling of each IF and gate net to each
+LO net before and after these repairs, and the LO level at the RF pins on
+the extracted core, -120.7 dBm at tt against -77.9 dBm before (loleak
+bench). The plot below is made by ``make layout-png`` and committed.
 
 .. image:: core_layout.png

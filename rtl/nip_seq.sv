@@ -6,8 +6,8 @@
 
 module nip_seq #(
     parameter int READY_CYCLES  = 20,  // detector ready timer, 1.46 us at ss_cold, and IF settling
-    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.93 us at ss_cold
-    parameter int ATTACK_CYCLES = 4    // hold charge after the tap closes or the pad opens, 89 ns at ff_hot
+    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.49 us at ss_cold
+    parameter int ATTACK_CYCLES = 4    // hold charge after the pad opens, 108 ns at ss_hot
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       test_enable,    // asynchronous, active high, tied low in the field

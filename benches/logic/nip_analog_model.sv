@@ -7,8 +7,8 @@
 module nip_analog_model #(
     parameter real MARGIN    = 1.10,
     parameter real READY_NS  = 1460.0 * MARGIN,  // detector ready after test, ss_cold
-    parameter real FORGET_NS = 930.0 * MARGIN,   // hold droop after a present tone, ss_cold
-    parameter real ATTACK_NS = 89.0 * MARGIN,    // hold charge after the tone rises, ff_hot
+    parameter real FORGET_NS = 490.0 * MARGIN,   // hold droop after a present tone, ss_cold
+    parameter real ATTACK_NS = 108.0 * MARGIN,   // hold charge after the tone rises, ss_hot
     parameter real DECIDE_NS = 5.0               // StrongARM decision after the clk edge
 ) (
     input  logic       test,
