@@ -28,7 +28,8 @@ The block diagram below shows the signal path and the loopback path.
 
                 tp,tn (tester tone, 905 MHz)
                     |
-               [nip_atten]--pass switch (loop & g[k])---+
+               [nip_atten: pad, taps]--pass switch (loop & g[k])
+                                                        |
                                                         v
     rfp,rfn ---+--[nip_gm: 2x50R term, AC coupling, gate bias, CMFB]
                              | gnp gnn (NMOS gates)   gpp gpn (PMOS gates)
@@ -42,7 +43,7 @@ The block diagram below shows the signal path and the loopback path.
                                                      +--> [nip_det] --> det
                                       clk (strobe) -------^
                                                              ^
-    [nip_seq: self-test sequencer] -- test loop g0 g1 g2 clk -+
+    [nip_seq: self-test sequencer] -- test loop pad g0 g1 g2 clk -+
 
 The circuit consists of the blocks below, each one SPICE subcircuit, and
 the sequencer in SystemVerilog.
@@ -74,7 +75,8 @@ the sequencer in SystemVerilog.
      - Self-biased inverter-chain LO buffer
    * - nip_atten
      - spice/atten.sp
-     - Loopback attenuator with one tap a code and NMOS pass switches
+     - Loopback attenuator with a switched pad, one tap a code and NMOS
+       pass switches
    * - nip_det
      - spice/det.sp
      - AC-coupled IF preamp, peak detector with replica threshold,
@@ -126,6 +128,10 @@ order of its port list. Logic levels are those of the vdd supply.
    * - loop
      - logic input
      - Closes the attenuator's pass switch of the selected code
+   * - pad
+     - logic input
+     - Inserts the attenuator's pad, which weakens the tester tone by 5.0 to
+       5.5 dB at every code
    * - tp, tn
      - test input
      - Differential tester tone into the attenuator, 200 mV peak open
@@ -286,17 +292,34 @@ In the loopback self-test the tester drives tp and tn with a differential
 905 MHz tone of 200 mV peak (open circuit) from 50 ohm per side, the LO
 runs, and the RF pins are left open. With test = 1 the detector is powered,
 and with loop = 1 the attenuator closes the pass switch of the selected
-code. Each tap is chosen so that the IF is 50 mV peak differential at the
-code's nominal gain, twice the detector's design level of 25 mV, so a code
-whose gain is 6 dB short no longer trips the detector.
+code. The tone reaches the taps through a head of 340 ohm and a switched
+pad. With pad = 1 the pad weakens the tone by 5.0 to 5.5 dB, less than the
+smallest gain step (5.42 dB at ss_cold), and because the head and pad are
+built from one resistor unit the pad takes the same loss at every code
+within 0.1 dB. Each tap is chosen so that the IF is about 38 mV peak
+differential at tt at the code's own gain.
+
+Each code is strobed three times, in the order absent, weakened and own
+level. Let x be the loop-closed IF over the detector's trip point in dB,
+and p the pad's loss. A good part reads absent with the loop open, absent
+with the pad in (x < p) and present at its own level (x > 0). A code whose
+gain is low by more than x fails its own-level strobe, and a code whose
+gain is high by more than p - x trips at its weakened strobe and fails.
+A code one step too low or too high is therefore caught while 0 < x < p
+and p is below the step, which holds when the spread of x is centred in
+that window. A detector stuck at either level fails every code.
 
 The sequencer nip_seq (rtl/nip_seq.sv) runs the test from the tester's
-10 MHz clock. After reset it raises test, and for each code in turn (g2,
-g1, g0) it sets the code with loop low, waits, strobes the detector and
-expects 'absent', then raises loop, waits, strobes and expects 'present'.
-A code passes only if both decisions are right, so a detector stuck at
-either level gives a mask of 0. It then sets done, drops test and loop,
-and returns the user's code to the pins. Its ports are listed below.
+10 MHz clock. While test_enable is low, as in the field where it is tied
+low, every flop is cleared without a clock, test, loop, pad and strobe are
+low, and the gain code pins follow user_code combinationally. After
+test_enable rises, the sequencer raises test, and for each code in turn
+(g2, g1, g0) it sets the code with loop low, waits, strobes and expects
+'absent', then raises loop and pad, waits, strobes and expects 'absent',
+then drops pad, waits, strobes and expects 'present'. A code passes only
+if all three decisions are right. It then sets done, drops test, loop and
+pad, and returns the gain code pins to user_code, which is ignored during
+the sequence and followed again after it. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -308,19 +331,20 @@ and returns the user's code to the pins. Its ports are listed below.
    * - clock
      - input
      - Tester clock, 10 MHz
-   * - reset
+   * - test_enable
      - input
-     - Synchronous reset, active high; the sequence starts on the first
-       edge after it falls
+     - Asynchronous enable, active high. Low clears the sequencer at once
+       and holds the test pins low; its rise is taken in through two flops.
+       Tied low in the field
    * - user_code[2:0]
      - input
      - {g2, g1, g0} of normal operation, passed to the pins outside the test
    * - det
      - input
      - Detector decision, read on the clock edge that ends each strobe
-   * - test, loop
+   * - test, loop, pad
      - output
-     - To the test and loop pins
+     - To the test, loop and pad pins
    * - strobe
      - output
      - To the clk pin, high for one clock period
@@ -334,9 +358,10 @@ and returns the user's code to the pins. Its ports are listed below.
      - output
      - Set at the end of the sequence
 
-The waits are counted in clock cycles. They come from the detector's
-timing in the selftest bench at the five corners, given in the table below
-with the slowest value seen.
+The waits are counted in clock cycles. The table below gives them with the
+detector's slowest timing in the selftest bench at the five corners
+(circuit of commit 5a2f7a1, extracted core). The logic bench's model of
+the analog side takes these times plus 10%.
 
 .. list-table::
    :header-rows: 1
@@ -353,82 +378,141 @@ with the slowest value seen.
    * - ATTACK_CYCLES
      - 4
      - 0.4
-     - Hold above the reference 89 ns after loop rises (ff_hot)
+     - Hold above the reference 108 ns after pad falls (ss_hot), taken
+       before the weakened and the own-level strobes
    * - FORGET_CYCLES
      - 14
      - 1.4
-     - Hold below the reference 0.92 us after loop falls (ss_cold)
+     - Hold below the reference 0.49 us after loop falls (ss_cold)
 
-The whole sequence takes 67 cycles (6.7 us) from the release of reset: 27
-for the top code and 20 for each of the other two. The first strobe rises
-2.0 us after test. The production procedure is therefore to start the
-tester tone, hold reset for at least one clock cycle, release it, wait for
-done (at most 67 cycles) and read pass_mask, which must be 7.
+done is set 84 clock cycles after test_enable rises (8.4 us). The
+production procedure is therefore to start the tester tone, hold
+test_enable low for at least one clock cycle, raise it, wait for done and
+read pass_mask, which must be 7, then drop test_enable.
 
 The selftest bench runs the sequencer's RTL in ngspice's co-simulation
 (``d_cosim`` with Icarus) around the whole circuit, the drawn core
-extracted, with the tester tone, the LO and the IF load above. The
-sequencer's pins have 1 ns edges through 1 kohm. The table below gives its
-figures at each corner from the same CI run. The IF is half the
-peak-to-peak differential IF with the loop closed, over the 200 ns before
-the strobe, and a margin is hold less reference at a strobe, positive for
-the expected decision.
+extracted, with the tester tone, the LO and the IF load above. test_enable
+is low from power-up and rises at 455 ns, and the sequencer's pins have
+1 ns edges through 1 kohm. The table below gives its figures at each
+corner (``signoff sim signoff/nipreuse.toml selftest``, one corner a run,
+circuit of commit 5a2f7a1). The IF is half the peak-to-peak differential
+IF over the 200 ns before a strobe, and a margin is hold less reference at
+a strobe, positive for the expected decision. The margins in dB are
+estimates: the bench takes hold less reference as linear in the IF
+amplitude between the weakened and the own-level strobes, which places
+the trip amplitude, and the own-level margin in dB is x.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 11 12 17 16 16 16
+   :widths: 10 8 12 12 10 16 16 16
 
    * - Corner
-     - pass_mask
-     - Ready (us)
-     - IF, loop closed (mV)
-     - Least absent margin (mV)
-     - Least present margin (mV)
-     - Slowest forget (us)
+     - Mask
+     - IF, own level (mV)
+     - IF, weakened (mV)
+     - Pad (dB)
+     - Least absent margin (mV, dB)
+     - Least weakened margin (mV, dB)
+     - Least own-level margin (mV, dB)
    * - tt
      - 7
-     - 0.80
-     - 47.5 to 51.2
-     - 64.1
-     - 80.0
-     - 0.44
+     - 37.1 to 37.5
+     - 20.4 to 20.5
+     - 5.17 to 5.28
+     - 66.8, 39.4
+     - 23.3, 2.42
+     - 34.5, 2.63
    * - ss_hot
      - 7
-     - 0.84
-     - 46.1 to 50.9
-     - 50.5
-     - 66.1
-     - 0.60
+     - 35.0 to 36.5
+     - 19.9 to 20.4
+     - 4.91 to 5.03
+     - 56.7, 36.1
+     - 25.0, 2.69
+     - 23.5, 1.98
    * - ff_cold
      - 7
-     - 0.79
-     - 47.1 to 51.8
-     - 69.2
-     - 77.3
-     - 0.29
+     - 38.0 to 38.3
+     - 20.2 to 20.5
+     - 5.42 to 5.51
+     - 73.2, 43.7
+     - 24.7, 2.49
+     - 36.8, 2.77
    * - ss_cold
      - 7
-     - 1.46
-     - 52.0 to 60.4
-     - 37.6
-     - 83.8
-     - 0.93
+     - 40.0 to 43.8
+     - 22.5 to 24.2
+     - 5.00 to 5.14
+     - 57.1, 38.4
+     - 13.7, 1.35
+     - 43.8, 3.36
    * - ff_hot
      - 7
-     - 0.49
-     - 41.8 to 45.9
-     - 68.2
-     - 57.5
-     - 0.19
+     - 33.3 to 33.7
+     - 17.9 to 18.3
+     - 5.30 to 5.40
+     - 69.6, 34.6
+     - 34.7, 3.80
+     - 15.7, 1.30
 
-With the tester tone off, ``make selftest-toneoff`` at tt (run on the tree
-of commit 65859e6, whose circuit and sequencer are those of ae7aeef) returned pass_mask = 0, with the hold 64.7 mV under the
-reference at every strobe, so a detector that cannot see the tone fails
+The detector was ready 0.49 us (ff_hot) to 1.46 us (ss_cold) after test,
+the hold crossed the reference 59 to 108 ns after pad fell, and it forgot
+the own-level tone 58 to 490 ns after loop fell.
+
+Over these runs x lies between 1.30 dB (ff_hot, top code) and 3.78 dB
+(ss_cold, low code), 2.48 dB apart. The trip bench's eight mismatch
+samples spread the trip point by 0.92 to 1.29 dB at each corner (trip_error
+row, circuit of commit 5a2f7a1), so x over the corners and the samples is
+estimated at 0.84 to 4.37 dB, 3.53 dB wide and centred 2.6 dB into the
+window of 0 to 5.0 dB that the pad leaves at ss_cold. The estimate takes
+the middle of each corner's sample range as its nominal trip point, since
+the trip row runs samples only.
+
+The smallest gain error that the self-test catches follows from the
+margins. At each corner the table below gives, from the runs above, the
+gain error beyond which every code fails: a loss larger than the largest
+own-level margin of the three codes, or a gain excess larger than the
+largest weakened margin. Both are estimates from the nominal part, and
+mismatch moves them by the trip point's spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Gain low by more than (dB)
+     - Gain high by more than (dB)
+   * - tt
+     - 2.82
+     - 2.54
+   * - ss_hot
+     - 2.28
+     - 2.93
+   * - ff_cold
+     - 2.97
+     - 2.67
+   * - ss_cold
+     - 3.78
+     - 1.63
+   * - ff_hot
+     - 1.52
+     - 4.10
+
+COVERAGE_PLACEHOLDER
+
+With the tester tone off, ``make selftest-toneoff`` at tt (commit adcea2f,
+circuit of 5a2f7a1) returned pass_mask = 0, with the hold 66.8 to 67.1 mV
+under the reference at every absent and weakened strobe and 67.1 mV under
+it at every own-level strobe, so a detector that cannot see the tone fails
 every code. The sequencer's own bench (benches/logic/, Icarus, around a
-behavioural model of the analog side) ran its 112 checks with no failure in
-the CI run: every code passing, each code failing alone, the detector stuck
-at either level and the tone off (mask 0), resets at three points of the
-sequence, and no unknown output at any clock edge after the first reset.
+behavioural model of the analog side) ran its 249 checks with no failure
+at commit c974ec4: every code passing, each code failing alone, a code one
+step too high or too low, the detector stuck at either level and the tone
+off (mask 0), test_enable dropped at six points of the sequence, user_code
+changed during the sequence and after done with the clock stopped, and
+a field instance with no clock and test_enable low from time zero, whose
+test, loop, pad, strobe and code pins are never unknown.
 
 7 Model
 -------

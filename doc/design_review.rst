@@ -100,7 +100,8 @@ column says whether the covering test exists in the project now.
        bench strobes each code with the loop open and closed and prints the
        comparator's margin at every strobe. With the tester tone off it
        returned pass_mask = 0 (make selftest-toneoff, tt, before the taps
-       were corrected). Its first run returned 4 at tt, because the hold
+       were corrected, and again at commit adcea2f with three strobes a
+       code). Its first run returned 4 at tt, because the hold
        forgot the doubled loopback tone more slowly than the sequencer
        waited (design failure 4.14); with the taps and the waits corrected
        it returns 7 at every corner.
@@ -168,6 +169,113 @@ The table below keeps the three findings of that review in the same form.
      - In the CI run of commit fcae6dd the gain bench prints the margin on
        the extracted core at every corner, 0.26 V at the least (ff_hot), and
        0.27 V in the CI run of commit ae7aeef at a 40 ps step.
+
+1.2 Review of the built specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole design was read again once every row of the specification was
+met, and its CI was run on a clean clone. The table below keeps the five
+findings of that review in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 26 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R4
+     - A code whose gain was too high always passed, because each tap is
+       tied to its own code and the detector has one threshold: a low-code
+       shunt switch stuck open gives the top gain, about 200 mV at the IF
+       against a 25 mV threshold, and the mask stayed 7. A code 6 dB short
+       passed at ss_cold, where the loop-closed IF of 52.0 to 60.4 mV fell
+       to 26 to 30 mV, above most trip points.
+     - serious
+     - A switched pad ahead of the taps weakens the tone by 5.0 to 5.5 dB,
+       and each code gets a third strobe with the pad in, which must read
+       absent. The strobes run absent, weakened, own level. The taps put
+       about 38 mV on the IF at tt, and the detector's preamp pair (four
+       times the area) and comparator pair (twice) cut the trip point's
+       spread with mismatch from a sigma of 0.6 dB to 0.4 dB.
+     - selftest bench at every corner (selftest row, margins of each kind
+       of strobe printed), make coverage at ss_cold and ff_hot, make
+       selftest-mismatch at ss_cold, trip bench (trip_error row)
+     - At commit 5a2f7a1 the selftest bench returns 7 at every corner, with
+       x (the own-level margin) of 1.30 to 3.78 dB, and x over the corners
+       and the trip bench's samples is estimated at 0.84 to 4.37 dB (3.53 dB
+       wide, datasheet section 6). MISMATCH_PLACEHOLDER COVERAGE_DR_PLACEHOLDER
+   * - R5
+     - The code reached g2..g0 only through a flop on the tester clock, with
+       a synchronous reset. In the field the clock is stopped, so test or
+       loop could come up high from power-up and a new user_code never
+       reached the pins.
+     - serious
+     - An asynchronous test_enable, tied low in the field, clears every
+       flop and gates test, loop, pad and strobe low, and the code pins
+       follow user_code combinationally outside the test.
+     - logic bench (logic_bench row): a field instance with no clock and
+       test_enable low from time zero, user_code changed during the
+       sequence and after done with the clock stopped, test_enable dropped
+       at six points, the unknown-output check from time zero
+     - The logic bench runs 249 checks with no failure (commit c974ec4),
+       and the selftest bench holds test_enable low from power-up to 455 ns
+       at every corner. The flow routes the new sequencer with 0.109 ns of
+       slack (hold at the fast corner) and no violation (commit ef58316).
+   * - R6
+     - The logic bench passed its own copies of the waits to the sequencer
+       and checked the strobes against the same copies, so shortened
+       defaults passed, and its model's ready latency was below the 1.46 us
+       measured at ss_cold.
+     - serious
+     - The bench instantiates the sequencer with its own defaults, against
+       a model whose latencies are the slowest that the selftest bench
+       measured plus 10%.
+     - logic bench; the planted fault seq_short_wait (ready wait of 12
+       cycles), which logic_bench must catch
+     - The model takes ready 1.46 us, forget 0.49 us and attack 108 ns plus
+       10% (selftest bench at 5a2f7a1). The fault gives 39 failed checks in
+       a patched copy (commit c974ec4). A wait of one attack cycle (100 ns)
+       is not caught, because 108 ns plus 10% is 119 ns and one cycle
+       leaves the attack check to the analog side; the selftest bench
+       measured attacks of 59 to 108 ns.
+   * - R7
+     - The specification's model takes IM3 from the transconductor's
+       third-order series, while the model's gain reduces to the quad's
+       admittance and its IIP3 comes from a two-tone run of the quad's input
+       current, which was not said; a3 was taken while the gate networks
+       still settled.
+     - serious
+     - Departure stated in the README and the datasheet (section 7) with
+       both figures; harmonics taken from 140 ns, seven time constants of
+       the slower gate network; the 1.2 dB IIP3 gap traced by two runs.
+     - model bench (model rows at every corner), the model record
+       (doc/model.rst)
+     - At commit 8f1d81c the transconductor's own IIP3 is +10.3 to
+       +11.7 dBm over the corners and a3 is negative at every corner once
+       settled. The held quad in the other switch state and the iip3 bench
+       at the low code place about 1.0 dB of the gap on the quad's input
+       side. Under the PMOS coupling fault the model's gain falls from
+       24.11 to 10.57 dB at tt.
+   * - R8
+     - Guard rings tied by li alone, no end dummies on the quad rows, each
+       IF node coupled three to four times more to one LO phase than the
+       other, and the extracted core put the LO at -78 dBm on the RF port.
+     - moderate
+     - Rings tied on metal 1 along their length, a dummy at both ends of
+       each quad row, LO buses with stubs of the opposite phase and two
+       centred IF straps, named constants from the kit's rules.
+     - core sign-off (DRC and LVS in signoff/core.toml), the coupling
+       record and the loleak bench (make loleak), the layout record
+       (doc/layout.rst)
+     - On layout commit af5ed4e DRC is clean in KLayout and Magic and LVS
+       matches; ifp couples 0.817 and 0.821 fF and ifn 0.375 and 0.375 fF
+       to lbp and lbn, and the LO at the RF pins is -120.7 dBm at tt. The
+       quad dummies add about 15 um2 of drain area to ifp only, which was
+       not simulated as an imbalance.
 
 2 Departures from the plan's budgets
 ------------------------------------
