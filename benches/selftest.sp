@@ -135,11 +135,13 @@ end
 echo pass_mask = $&mask
 
 * Ready timer
+* ready can pass half the supply during the power-up ramp, before test
+* rises, so its rise is taken after test's.
 let test_rise = -1
 let ready_rise = -1
 let strobe_rise = -1
 meas tran test_rise when v(test)=$&half rise=1
-meas tran ready_rise when v(xdut.xdet.ready)=$&half rise=1
+meas tran ready_rise when v(xdut.xdet.ready)=$&half rise=1 td=$&test_rise
 meas tran strobe_rise when v(clk)=$&half rise=1
 if test_rise lt 0 or ready_rise lt test_rise or strobe_rise lt 0
   echo ERROR selftest: no ready edge after test

@@ -425,6 +425,15 @@ on the drawn core.
    is now built with ``set name = "compression_{$level}.raw"``, and the IF
    response deck does the same.
 
+6.10 Ready read during the supply ramp
+   make selftest-mismatch at ss_cold stopped sample 6 with 'no ready edge
+   after test', although its mask was 7: in that sample the detector's
+   ready node passed half the supply 80 ns into the power-up ramp, while
+   test was still low, and the bench took that as the ready edge. The
+   glitch is harmless, because test low holds the latch clear and the
+   strobe gate closed. The bench now takes the first rise of ready after
+   test rises.
+
 7 Sequencer
 -----------
 

@@ -17,7 +17,8 @@ lets production test check each gain code without an RF probe.
 ```
              tp,tn (tester tone, 905 MHz)
                  |
-            [nip_atten]--pass switch (loop & g[k])---+
+            [nip_atten: pad, taps]--pass switch (loop & g[k])
+                                                     |
                                                      v
  rfp,rfn ---+--[nip_gm: 2x50R term, AC coupling, gate bias, CMFB]
                           | gnp gnn (NMOS gates)   gpp gpn (PMOS gates)
@@ -160,6 +161,9 @@ Other targets are listed in the table below. None of them runs in CI.
 | `make selftest` | Runs the selftest bench at the five corners. |
 | `make selftest-toneoff` | Runs the selftest bench at tt with the tester tone off, and fails unless pass_mask is 0. |
 | `make logic`, `make flow` | Run the sequencer's Icarus bench and its OpenROAD flow, as the logic and flow benches do. |
+| `make selftest-mismatch` | Runs the selftest bench at ss_cold with the trip bench's eight mismatch seeds. |
+| `make coverage` | Applies each single fault of `tests/coverage/` (gain-code and loopback path) to a copy and runs the selftest bench at ss_cold and ff_hot, recorded in `doc/coverage.rst`. `python3 tests/coverage/generate.py` writes the patches from the circuit. |
+| `make loleak` | Runs the LO leakage bench at tt: the LO level at the RF pins on the extracted core. |
 | `make cmstep` | Runs the common-mode step bench at the five corners. |
 | `make crossings` | Runs each block's shortest bench at the four crossings (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
 | `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
@@ -195,4 +199,5 @@ The project needs these tools on the machine:
 | `signoff/` | Sign-off configurations (`nipreuse.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
 | `tests/cases/` | pytest cases of the measurement code, the model, the logic bench's reader and the crossings script |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
-| `doc/` | The datasheet and its plots, design failures, the design review's findings and the crossings record |
+| `tests/coverage/` | Single faults of the self-test's coverage run, their generator and runner |
+| `doc/` | The datasheet and its plots, design failures, the design review's findings, and the records of the crossings, the self-test's coverage, the model and the core's layout |
