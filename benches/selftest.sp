@@ -161,6 +161,7 @@ echo ready_slack_us = $&ready_slack_us
 let least_absent_db = 1000
 let least_weak_db = 1000
 let least_own_db = 1000
+let estimates = 0
 foreach position 1 2 3
   let code = 3 - $position
   let absent = 3 * $position - 2
@@ -205,11 +206,16 @@ foreach position 1 2 3
   let own_margin_mv = own_level * 1e3
   echo if_mv_code$&code = $&if_mv
   echo own_margin_mv_code$&code = $&own_margin_mv
-  let pad_db = 20 * log10(if_own / if_weak)
-  echo pad_db_code$&code = $&pad_db
+  if if_weak gt 0
+    let pad_db = 20 * log10(if_own / if_weak)
+    echo pad_db_code$&code = $&pad_db
+  end
 
+  let trip_amplitude = 0
   if own_level gt weak_level and if_own gt if_weak
     let trip_amplitude = (if_weak * own_level - if_own * weak_level) / (own_level - weak_level)
+  end
+  if trip_amplitude gt if_weak and if_own gt trip_amplitude and if_open gt 0
     let absent_db = 20 * log10(trip_amplitude / if_open)
     let weak_db = 20 * log10(trip_amplitude / if_weak)
     let own_db = 20 * log10(if_own / trip_amplitude)
@@ -224,8 +230,9 @@ foreach position 1 2 3
     if own_db lt least_own_db
       let least_own_db = own_db
     end
+    let estimates = estimates + 1
   else
-    echo note: no trip estimate at code $&code, hold does not rise from the weakened to the own level
+    echo note: no trip estimate at code $&code, the trip amplitude is not between the weakened and own levels
   end
 
   let pad_fall = -1
@@ -250,8 +257,8 @@ foreach position 1 2 3
 end
 
 * Least margins
-* A figure stays unprinted where no code gave a trip estimate.
-if least_own_db lt 1000
+* They are printed only when every code gave a trip estimate.
+if least_own_db lt 1000 and estimates eq 3
   echo absent_margin_db = $&least_absent_db
   echo weak_margin_db = $&least_weak_db
   echo own_margin_db = $&least_own_db
