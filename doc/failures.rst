@@ -434,6 +434,16 @@ on the drawn core.
    strobe gate closed. The bench now takes the first rise of ready after
    test rises.
 
+6.11 Faulted runs stopped on the margin estimate
+   In make coverage the runs of preamp_dead (both corners), sel0b_stuck1
+   and select1_stuck1 (ss_cold) printed their masks and then stopped with
+   'argument out of range for log10', so signoff read no mask. Under those
+   faults the linear estimate of the trip amplitude from the weakened and
+   own-level strobes came out negative. The bench now estimates the
+   margins in dB only where the trip amplitude lies between the two
+   levels, prints the least margins only when all three codes gave one,
+   and those faults were run again.
+
 7 Sequencer
 -----------
 
