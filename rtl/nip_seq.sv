@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module nip_seq #(
-    parameter int READY_CYCLES  = 20,  // detector ready timer, 1.46 us at ss_cold, and IF settling
-    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.49 us at ss_cold
-    parameter int ATTACK_CYCLES = 4    // hold charge after the pad opens, 108 ns at ss_hot
+    parameter int READY_CYCLES  = 20,  // detector ready timer, 1.64 us at ss_cold with mismatch, and IF settling
+    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.60 us at ss_cold with mismatch
+    parameter int ATTACK_CYCLES = 4    // hold charge after the pad opens, 160 ns at ss_cold with mismatch
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       test_enable,    // asynchronous, active high, tied low in the field

@@ -6,9 +6,9 @@
 
 module nip_analog_model #(
     parameter real MARGIN    = 1.10,
-    parameter real READY_NS  = 1460.0 * MARGIN,  // detector ready after test, ss_cold
-    parameter real FORGET_NS = 490.0 * MARGIN,   // hold droop after a present tone, ss_cold
-    parameter real ATTACK_NS = 108.0 * MARGIN,   // hold charge after the tone rises, ss_hot
+    parameter real READY_NS  = 1635.0 * MARGIN,  // detector ready after test, ss_cold, mismatch
+    parameter real FORGET_NS = 598.0 * MARGIN,   // hold droop after a present tone, ss_cold, mismatch
+    parameter real ATTACK_NS = 160.0 * MARGIN,   // hold charge after the tone rises, ss_cold, mismatch
     parameter real DECIDE_NS = 5.0               // StrongARM decision after the clk edge
 ) (
     input  logic       test,

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 """Applies each patch of tests/coverage/ to a copy of the project and runs
 the selftest bench there at ss_cold and ff_hot. Writes
-build/coverage/coverage.csv and prints one line a fault.
+build/coverage/coverage.csv, where named faults replace their earlier
+rows, and prints one line a fault.
 
 Usage, from the project's root: python3 tests/coverage/run.py [JOBS] [NAME ...]
 """
@@ -66,10 +67,17 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(run_fault, patches))
-    with open(OUT / "coverage.csv", "w", newline="") as stream:
+    # Faults not run this time keep their rows from an earlier run.
+    table = OUT / "coverage.csv"
+    rows = {}
+    if names and table.exists():
+        with open(table, newline="") as stream:
+            rows = {row["fault"]: row for row in csv.DictReader(stream)}
+    rows.update({result["fault"]: result for result in results})
+    with open(table, "w", newline="") as stream:
         writer = csv.DictWriter(stream, ["fault", *CORNERS])
         writer.writeheader()
-        writer.writerows(results)
+        writer.writerows(rows[name] for name in sorted(rows))
     escapes = 0
     for result in results:
         caught = all(result[c] not in ("7", "no mask") for c in CORNERS)
