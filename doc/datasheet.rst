@@ -359,9 +359,10 @@ the sequence and followed again after it. Its ports are listed below.
      - Set at the end of the sequence
 
 The waits are counted in clock cycles. The table below gives them with the
-detector's slowest timing in the selftest bench at the five corners
-(circuit of commit 5a2f7a1, extracted core). The logic bench's model of
-the analog side takes these times plus 10%.
+detector's slowest timing in the selftest bench at the five corners and in
+its eight mismatch samples at ss_cold (circuit of commit 5a2f7a1,
+extracted core). The logic bench's model of the analog side takes these
+times plus 10%.
 
 .. list-table::
    :header-rows: 1
@@ -374,16 +375,19 @@ the analog side takes these times plus 10%.
    * - READY_CYCLES
      - 20
      - 2.0
-     - Detector ready 1.46 us after test (ss_cold), and the IF's settling
+     - Detector ready 1.46 us after test at ss_cold, 1.64 us in its
+       slowest mismatch sample, and the IF's settling
    * - ATTACK_CYCLES
      - 4
      - 0.4
-     - Hold above the reference 108 ns after pad falls (ss_hot), taken
-       before the weakened and the own-level strobes
+     - Hold above the reference 108 ns after pad falls at ss_hot, 160 ns in
+       the slowest mismatch sample at ss_cold, taken before the weakened and
+       the own-level strobes
    * - FORGET_CYCLES
      - 14
      - 1.4
-     - Hold below the reference 0.49 us after loop falls (ss_cold)
+     - Hold below the reference 0.49 us after loop falls at ss_cold, 0.60 us
+       in its slowest mismatch sample
 
 done is set 84 clock cycles after test_enable rises (8.4 us). The
 production procedure is therefore to start the tester tone, hold
@@ -499,7 +503,24 @@ mismatch moves them by the trip point's spread.
      - 1.52
      - 4.10
 
-COVERAGE_PLACEHOLDER
+``make selftest-mismatch`` ran the selftest bench at ss_cold with the trip
+bench's eight mismatch seeds (commit d9cc9eb, circuit of 5a2f7a1). Every
+sample returned pass_mask = 7. Over the samples x lay between 1.26 and
+4.09 dB, and the least weakened margin was 0.37 dB (sample 8), against
+1.35 dB for the nominal part. The detector was ready 1.37 to 1.63 us after
+test.
+
+``make coverage`` applied 25 single faults of the gain-code and loopback
+path one at a time to copies of the project and ran the selftest bench at
+ss_cold and ff_hot (circuit of commit 5a2f7a1): each gain shunt switch
+stuck open and closed, each decode output of the quad and the attenuator
+stuck at either level, each code's pass switches stuck open, each tap
+open, the pad stuck either way, the preamp dead and each comparator input
+cut off. Every fault gave a mask other than 7 at both corners, so none
+escaped. The coverage record (doc/coverage.rst) gives the mask of each
+fault and corner. A fault that moves a gain by a whole step, such as a
+shunt switch stuck open or closed, is caught at both corners, and a
+smaller gain error is caught beyond the margins in the table above.
 
 With the tester tone off, ``make selftest-toneoff`` at tt (commit adcea2f,
 circuit of 5a2f7a1) returned pass_mask = 0, with the hold 66.8 to 67.1 mV
@@ -507,7 +528,7 @@ under the reference at every absent and weakened strobe and 67.1 mV under
 it at every own-level strobe, so a detector that cannot see the tone fails
 every code. The sequencer's own bench (benches/logic/, Icarus, around a
 behavioural model of the analog side) ran its 249 checks with no failure
-at commit c974ec4: every code passing, each code failing alone, a code one
+at commit 53a08b4: every code passing, each code failing alone, a code one
 step too high or too low, the detector stuck at either level and the tone
 off (mask 0), test_enable dropped at six points of the sequence, user_code
 changed during the sequence and after done with the clock stopped, and

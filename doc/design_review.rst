@@ -207,7 +207,10 @@ findings of that review in the same form.
      - At commit 5a2f7a1 the selftest bench returns 7 at every corner, with
        x (the own-level margin) of 1.30 to 3.78 dB, and x over the corners
        and the trip bench's samples is estimated at 0.84 to 4.37 dB (3.53 dB
-       wide, datasheet section 6). MISMATCH_PLACEHOLDER COVERAGE_DR_PLACEHOLDER
+       wide, datasheet section 6). make selftest-mismatch at ss_cold returned 7 in all eight samples, with x of 1.26 to 4.09 dB and a least weakened margin of 0.37 dB (commit d9cc9eb).
+       make coverage caught all 25 single faults (shunt switches, decode
+       outputs, pass switches, taps, pad, preamp, comparator) at ss_cold and
+       ff_hot, with no escape (coverage record, circuit of 5a2f7a1).
    * - R5
      - The code reached g2..g0 only through a flop on the tester clock, with
        a synchronous reset. In the field the clock is stopped, so test or
@@ -221,7 +224,7 @@ findings of that review in the same form.
        test_enable low from time zero, user_code changed during the
        sequence and after done with the clock stopped, test_enable dropped
        at six points, the unknown-output check from time zero
-     - The logic bench runs 249 checks with no failure (commit c974ec4),
+     - The logic bench runs 249 checks with no failure (commit 53a08b4),
        and the selftest bench holds test_enable low from power-up to 455 ns
        at every corner. The flow routes the new sequencer with 0.109 ns of
        slack (hold at the fast corner) and no violation (commit ef58316).
@@ -236,12 +239,12 @@ findings of that review in the same form.
        measured plus 10%.
      - logic bench; the planted fault seq_short_wait (ready wait of 12
        cycles), which logic_bench must catch
-     - The model takes ready 1.46 us, forget 0.49 us and attack 108 ns plus
-       10% (selftest bench at 5a2f7a1). The fault gives 39 failed checks in
-       a patched copy (commit c974ec4). A wait of one attack cycle (100 ns)
-       is not caught, because 108 ns plus 10% is 119 ns and one cycle
-       leaves the attack check to the analog side; the selftest bench
-       measured attacks of 59 to 108 ns.
+     - The model takes ready 1.64 us, forget 0.60 us and attack 160 ns plus
+       10%, the slowest of the selftest bench at five corners and of its
+       eight mismatch samples at ss_cold (circuit of 5a2f7a1). The fault
+       gives 41 failed checks in a patched copy, and the either-strobe fault
+       11 (commit 53a08b4). An attack wait of one cycle, tried in a copy
+       and not kept as a fault, gave 31 failed checks.
    * - R7
      - The specification's model takes IM3 from the transconductor's
        third-order series, while the model's gain reduces to the quad's
