@@ -84,6 +84,18 @@ LVS (12 devices, 10 ports, 833 um2, 175 fF of wiring). Both configurations
 ended in SIGNOFF PASS. The pending list keeps two targets of the project's
 own, neither of them a row of the specification.
 
+The loopback self-test strobes each code three times: with the loop open
+(absent), with the loop closed through the attenuator's 5.0 to 5.5 dB pad
+(absent), and at its own level (present), so a code whose gain is a step
+too low or too high fails. The selftest bench returned pass_mask = 7 at the
+five corners and in eight mismatch samples at ss_cold, and `make coverage`
+caught all 25 single faults of the gain-code and loopback path (shunt
+switches, decode outputs, pass switches, taps, pad, preamp and comparator)
+at ss_cold and ff_hot, each with a mask other than 7 (circuit of commit
+5a2f7a1, extracted core; datasheet section 6 and `doc/coverage.rst`). The
+sequencer holds its test pins low and passes user_code straight to the gain
+pins while test_enable is low, as it is in the field with no tester clock.
+
 The Python model (`model/`, bench `model`) departs from the specification's
 model, which takes IM3 from the transconductor's third-order series. Its
 gain reduces to eta a1, the quad's input admittance seen from the pins,
