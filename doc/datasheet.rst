@@ -198,7 +198,7 @@ with a 100 ns ramp, and every measurement window starts 0.55 us after it.
 The table below gives each row of the specification with its limit and the
 least, typical and greatest value over the corners of the row and, where
 the row draws mismatch, its eight fixed-seed samples. The values come from
-the CI run of commit ae7aeef on a clean clone (``.ci/run``). The drawn
+the CI run of commit 2176490 on a clean clone (``.ci/run``). The drawn
 core ``nip_core`` runs extracted (capacitance only) in every bench that
 holds it, and every other block runs as schematic. The
 trip bench holds the detector and the IF load without the core, the logic
@@ -209,25 +209,24 @@ the typical column gives their mean.
 
 .. include:: characteristics.rst
 
-In the same run the CMFB loop crossed unity between 4.78 MHz (ss_hot) and
+In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.12 at tt, and the smallest quad switch margin beyond saturation, read
+3.02 at tt, and the smallest quad switch margin beyond saturation, read
 from node voltages, was 0.27 V (ff_hot). The IF common mode moved by at
-most 3.9 mV across any measurement window. The supply current is 2.61 mA
-at tt, 2.44 mA on the ss process and 2.94 mA on the ff process, all at
+most 3.9 mV across any measurement window. The supply current is 2.62 mA
+at tt, 2.45 mA on the ss process and 2.95 mA on the ff process, all at
 1.8 V and 27 C. Start-up is longest at the 1.98 V corners (1.84 us at
 ff_hot), where the IF common mode follows the supply ramp and cannot be
 within 1% of its final value before about 1.74 us after the supply passes
-1.62 V. The sequencer's flow gave a worst
-slack of 0.19 ns (hold at the fast corner) and no routing, DRC or antenna
-violation.
+1.62 V. The sequencer's flow gave a worst slack of 0.11 ns (hold at the
+fast corner) and no routing, DRC or antenna violation.
 
-The four planted faults were each caught in that run. A swapped CMFB
-input pair gave -93.2 dB and PMOS coupling capacitors tied to the opposite
-RF pins gave 10.29 dB, both by function_typical. A sequencer that passes a
-code on either strobe gave six failed checks in the logic bench, and
-crossed quad gates in the layout failed LVS. Both configurations ended in
-SIGNOFF PASS.
+The five planted faults were each caught in that run. A swapped CMFB
+input pair gave -87.2 dB and PMOS coupling capacitors tied to the opposite
+RF pins gave 10.21 dB, both by function_typical. A sequencer that passes a
+code on either strobe gave 11 failed checks and one whose ready wait is
+cut to 12 cycles gave 41 in the logic bench, and crossed quad gates in the
+layout failed LVS. Both configurations ended in SIGNOFF PASS.
 
 5 Gain codes
 ------------

@@ -37,7 +37,7 @@ lets production test check each gain code without an RF probe.
 
 The circuit meets every row of the specification. The table lists the
 worst figure of each row over its corners and mismatch samples, from the CI
-run of commit ae7aeef on a clean clone (`.ci/run`, whose `make check` ran
+run of commit 2176490 on a clean clone (`.ci/run`, whose `make check` ran
 `signoff run` on both configurations; `build/signoff/nipreuse/spec/table.md`).
 The drawn core `nip_core` is simulated extracted (capacitance only) in every
 bench that includes it, and every other block as schematic. signoff labels
@@ -51,38 +51,40 @@ row, the gain of each code, the self-test timing, the model and the curves.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.84 dB | tt | extracted core |
+| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.76 dB | tt | extracted core |
 | Loopback self-test (selftest) | = 7 | 7 | every corner | extracted core, sequencer RTL in co-simulation |
-| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.63 dB | ff_hot | extracted core |
-| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.63 dB | ff_hot | extracted core |
-| Gain step (gain_step) | 4.5 to 7.5 dB | 5.42 to 5.81 dB | ss_cold | extracted core |
-| IIP3 (iip3) | >= -20 dBm | -10.4 dBm | tt | extracted core |
-| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 9.8 mV | ss_hot | extracted core |
+| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
+| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
+| Gain step (gain_step) | 4.5 to 7.5 dB | 5.42 to 5.80 dB | ss_cold | extracted core |
+| IIP3 (iip3) | >= -20 dBm | -10.8 dBm | tt | extracted core |
+| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 6.1 mV | ss_hot | extracted core |
 | Start-up (startup) | <= 2 us | 1.84 us | ff_hot | extracted core |
-| LO start-up (lo_startup) | <= 2 us | 0.78 us | ff_hot | extracted core |
-| Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -1.45 to +1.19 dB | ss_cold | schematic (no core in the bench) |
-| Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.94 mA | ff process | extracted core |
-| CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.3 deg | ss_cold | extracted core |
-| Model against transistors (model_gain_error) | <= 1 dB | 0.56 dB | ff_cold, top code | model and extracted core |
+| LO start-up (lo_startup) | <= 2 us | 0.77 us | ff_hot | extracted core |
+| Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -0.70 to +1.25 dB | ss_hot, ff_cold | schematic (no core in the bench) |
+| Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.95 mA | ff process | extracted core |
+| CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.2 deg | ss_cold | extracted core |
+| Model against transistors (model_gain_error) | <= 1 dB | 0.53 dB | ff_cold | model and extracted core |
 | DSB noise figure, stretch (model_nf_dsb) | <= 14 dB | 13.0 dB | ff_hot | model, estimate from .noise |
 | IIP3 of the model, stretch (model_iip3) | >= -15 dBm | -12.7 dBm | ss_cold | model |
-| Sequencer bench and reset test (logic_bench) | 0 failures | 0 of 112 checks | one run | RTL in Icarus |
-| Sequencer slack, slow and fast, 5% derate (logic_slack) | >= 0 ns | 0.19 ns | hold, fast | routed sequencer |
+| Sequencer bench and reset test (logic_bench) | 0 failures | 0 of 249 checks | one run | RTL in Icarus |
+| Sequencer slack, slow and fast, 5% derate (logic_slack) | >= 0 ns | 0.11 ns | hold, fast | routed sequencer |
 | Sequencer routing and DRC (logic_route) | 0 | 0 | one run | routed sequencer |
 
-In the same run the CMFB loop crossed unity between 4.78 MHz (ss_hot) and
+In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.12, the smallest quad switch margin beyond saturation, read from node
-voltages, was 0.27 V (ff_hot), and the IF common mode moved by at most
-3.9 mV across any measurement window. The four planted faults were caught:
-the swapped CMFB inputs (-93.2 dB) and the PMOS coupling capacitors tied to
-the opposite RF pins (10.29 dB) by function_typical, the sequencer that
-passes a code on either strobe by logic_bench (six failed checks), and the
-crossed quad gates of the layout by LVS. The drawn core passed DRC in the
-kit's KLayout deck and in Magic's full rules and matched its schematic in
-LVS (12 devices, 10 ports, 833 um2, 175 fF of wiring). Both configurations
+3.02 at tt, the smallest quad switch margin beyond saturation, read from
+node voltages, was 0.27 V (ff_hot), and the IF common mode moved by at most
+3.9 mV across any measurement window. The five planted faults were caught:
+the swapped CMFB inputs (-87.2 dB) and the PMOS coupling capacitors tied to
+the opposite RF pins (10.21 dB) by function_typical, the sequencer that
+passes a code on either strobe (11 failed checks) and the one whose ready
+wait is cut to 12 cycles (41 failed checks) by logic_bench, and the crossed
+quad gates of the layout by LVS. The drawn core passed DRC in the kit's
+KLayout deck and in Magic's full rules and matched its schematic in LVS
+(12 devices, 10 ports, 811.9 um2, 186.5 fF of wiring). Both configurations
 ended in SIGNOFF PASS. The pending list keeps two targets of the project's
-own, neither of them a row of the specification.
+own, neither of them a row of the specification, and the I/Q pair, which is
+not built yet.
 
 The loopback self-test strobes each code three times: with the loop open
 (absent), with the loop closed through the attenuator's 5.0 to 5.5 dB pad
@@ -128,21 +130,24 @@ recorded attempts (design failure 1.12).
 
 ## CI time
 
-The whole of `.ci/run` took 1371 s of wall time on 8 cores in the run
-above, against the aim of 30 minutes and the project's own target of 20
-minutes, which the pending list keeps. signoff takes the rows in the order
-of the locked limits file, so the five start-up runs, the longest, start
-only after the gain, selftest, step, IIP3 and offset runs are under way.
-The processor time of one run of each bench is listed below, as measured
-with `signoff sim` while working on the typical corner unless another is
-named, with other work on the machine.
+The whole of `.ci/run` took 1719 s of wall time on 8 cores in the run
+above (clean clone of 2176490, `env HOME= CI=true bash .ci/run`, nothing
+else running), against the aim of 30 minutes and the project's own target
+of 20 minutes, which the pending list keeps. The run before the third
+strobe took 1371 s (ae7aeef). The selftest bench now runs 9 us instead of
+7.3 us, the model's transconductor harmonics are read from 140 ns, and the
+planted ready-wait fault adds one logic run. signoff takes the rows in the
+order of the locked limits file, which lists the start-up rows first. The
+processor time of one run of each bench is listed below, as measured with
+`signoff sim` while working on the typical corner unless another is named,
+with other work on the machine.
 
 | Bench | Runs in CI | Simulated time | CPU time a run |
 |---|---|---|---|
 | startup | 5 | 13 us at 50 ps | 634 s (tt) |
-| selftest | 5 | 7.3 us at 100 ps, with the sequencer in co-simulation | 379 s (ss_cold), 386 s (ff_hot), 553 s (ff_cold) |
+| selftest | 5 | 9 us at 100 ps, with the sequencer in co-simulation | not measured alone at 9 us; at 7.3 us 379 s (ss_cold), 386 s (ff_hot), 553 s (ff_cold) |
 | iip3 | 1 | 3 x 0.95 us at 10 ps | 609 s |
-| model | 5 | 1.95 us at 40 ps, block .ac, .noise and short transients | 143 to 173 s |
+| model | 5 | 1.95 us at 40 ps, block .ac, .noise and transients of 205 ns | 200 to 262 s, with other work on the machine |
 | step | 5 | 1.95 us at 40 ps, the code stepped down in one run | 114 s |
 | gain | 5, 3 more in `signoff/core.toml`, 2 more for the circuit faults | 0.95 us at 40 ps | 62 s |
 | flow | 1 | ORFS on sky130hd, one thread | 93 s |
@@ -150,7 +155,7 @@ named, with other work on the machine.
 | offset | 40 | 0.65 us at 50 ps | 43 s |
 | idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot) |
 | cmfb | 5 | .ac, 4 runs | 3 s |
-| logic | 1, and 1 for the logic fault | Icarus | 1 s |
+| logic | 1, and 1 for each of the two logic faults | Icarus | 1 s |
 
 ## Use
 
