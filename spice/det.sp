@@ -30,8 +30,8 @@ cwire_p      ifp    vss           5f                                            
 cwire_n      ifn    vss           5f                                             $ estimated wire load
 
 * Preamp
-xpair_p out_n gate_p tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19 at 4.8 uA, 32 um2 for 0.95 mV offset
-xpair_n out_p gate_n tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19 at 4.8 uA, 32 um2 for 0.95 mV offset
+xpair_p out_n gate_p tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID about 19 at 4.8 uA, 32 um2 for about 0.95 mV offset
+xpair_n out_p gate_n tail_main vss sky130_fd_pr__nfet_01v8   w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID about 19 at 4.8 uA, 32 um2 for about 0.95 mV offset
 xload_p vdd   out_p  vss           sky130_fd_pr__res_high_po w=0.35 l=140                                     $ 140 kohm, gain 11.8 (21 dB), pair saturated at 1.62 V
 xload_n vdd   out_n  vss           sky130_fd_pr__res_high_po w=0.35 l=140                                     $ 140 kohm, gain 11.8 (21 dB), pair saturated at 1.62 V
 
