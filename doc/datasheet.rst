@@ -219,7 +219,10 @@ at tt, 2.45 mA on the ss process and 2.95 mA on the ff process, all at
 ff_hot), where the IF common mode follows the supply ramp and cannot be
 within 1% of its final value before about 1.74 us after the supply passes
 1.62 V. The sequencer's flow gave a worst slack of 0.11 ns (hold at the
-fast corner) and no routing, DRC or antenna violation.
+fast corner) and no routing, DRC or antenna violation. The flow times both
+its corners with the platform's nominal RC extraction, since it has one set
+of RC rules, so wire resistance and capacitance do not move with the
+corner.
 
 The five planted faults were each caught in that run. A swapped CMFB
 input pair gave -87.2 dB and PMOS coupling capacitors tied to the opposite
