@@ -103,7 +103,12 @@ selftest-toneoff: layout build/nip_seq.vvp
 selftest-mismatch: layout build/nip_seq.vvp
 	@mkdir -p build/logs
 	signoff sim signoff/nipreuse.toml selftest --corner ss_cold --samples 8 -j 8 \
-		--out build/signoff/selftest-mismatch | tee build/logs/selftest-mismatch.log
+		--out build/signoff/selftest-mismatch > build/logs/selftest-mismatch.log 2>&1 \
+		|| { cat build/logs/selftest-mismatch.log; exit 1; }
+	@cat build/logs/selftest-mismatch.log
+	@! grep -q 'runs failed' build/logs/selftest-mismatch.log \
+		&& grep -q '^row selftest, met' build/logs/selftest-mismatch.log \
+		|| { echo "selftest-mismatch: a sample gave no mask or a mask other than 7" >&2; exit 1; }
 
 # Single faults of the gain-code and loopback path, each applied to a copy
 # and run at ss_cold and ff_hot (build/coverage/coverage.csv)

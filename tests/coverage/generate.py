@@ -28,6 +28,14 @@ def set_node(device, position, node):
     return edit
 
 
+def set_gates(devices, node):
+    """Tie the gate of each of `devices` to `node`."""
+    def edit(lines):
+        for device in devices:
+            set_node(device, 2, node)(lines)
+    return edit
+
+
 def stuck(net, level, drivers):
     """Cut `net` from its drivers and tie it to `level` (vdd or vss)."""
     def edit(lines):
@@ -69,11 +77,11 @@ FAULTS = {
                         "the top-code pass switch select is stuck low"),
     "select2_stuck1":  ("spice/atten.sp", stuck("select2", "vdd", ["xselect2_n", "xselect2_p"]),
                         "the top-code pass switch select is stuck high"),
-    "pass0_open":      ("spice/atten.sp", lambda l: [set_node(d, 2, "vss")(l) for d in ("xpass0_p", "xpass0_n")],
+    "pass0_open":      ("spice/atten.sp", set_gates(("xpass0_p", "xpass0_n"), "vss"),
                         "both low-code pass switches are stuck open"),
-    "pass1_open":      ("spice/atten.sp", lambda l: [set_node(d, 2, "vss")(l) for d in ("xpass1_p", "xpass1_n")],
+    "pass1_open":      ("spice/atten.sp", set_gates(("xpass1_p", "xpass1_n"), "vss"),
                         "both middle-code pass switches are stuck open"),
-    "pass2_open":      ("spice/atten.sp", lambda l: [set_node(d, 2, "vss")(l) for d in ("xpass2_p", "xpass2_n")],
+    "pass2_open":      ("spice/atten.sp", set_gates(("xpass2_p", "xpass2_n"), "vss"),
                         "both top-code pass switches are stuck open"),
     "tap0_open":       ("spice/atten.sp", set_node("xpass0_p", 3, "tap0_open"),
                         "the low-code tap of the rfp string is open, so only rfn gets the tone"),
@@ -81,9 +89,9 @@ FAULTS = {
                         "the middle-code tap of the rfp string is open"),
     "tap2_open":       ("spice/atten.sp", set_node("xpass2_p", 3, "tap2_open"),
                         "the top-code tap of the rfp string is open"),
-    "pad_stuck0":      ("spice/atten.sp", lambda l: [set_node(d, 2, "vss")(l) for d in ("xpad_b_n", "xpad_b_p")],
+    "pad_stuck0":      ("spice/atten.sp", set_gates(("xpad_b_n", "xpad_b_p"), "vss"),
                         "the pad's control is stuck low, so the weakened strobe sees the full tone"),
-    "pad_stuck1":      ("spice/atten.sp", lambda l: [set_node(d, 2, "vdd")(l) for d in ("xpad_b_n", "xpad_b_p")],
+    "pad_stuck1":      ("spice/atten.sp", set_gates(("xpad_b_n", "xpad_b_p"), "vdd"),
                         "the pad's control is stuck high, so the own-level strobe sees the weakened tone"),
     "preamp_dead":     ("spice/det.sp", set_node("xtail_main", 2, "vss"),
                         "the detector preamp's tail is off, so the preamp gives no gain"),

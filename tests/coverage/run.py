@@ -61,6 +61,9 @@ def main():
     names = sys.argv[2:]
     patches = sorted((ROOT / "tests" / "coverage").glob("*.patch"))
     if names:
+        unknown = set(names) - {p.stem for p in patches}
+        if unknown:
+            raise SystemExit(f"coverage: no patch for {', '.join(sorted(unknown))}")
         patches = [p for p in patches if p.stem in names]
     if not patches:
         raise SystemExit("coverage: no patch to run")
