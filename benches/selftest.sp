@@ -14,11 +14,11 @@ nipreuse selftest bench: loopback self-test run by the sequencer's RTL
 
 * Conditions
 * A 100 ps step limit gave the decisions of a 50 ps run at tt, with margins
-* within 0.7 mV, in 80% of its CPU time. The sequence ends at 8.86 us with
+* within 0.7 mV, in 80% of its CPU time. The sequence ends at 8.66 us with
 * the sequencer's wait counts.
 .param tone=0.2
 .param v0=0 tramp=100n
-.param step=100p stop=9u
+.param step=100p stop=8.8u
 .include benches/circuit.sp
 
 * Tester tone, 905 MHz from 50 ohm per side
@@ -133,6 +133,21 @@ foreach bit 2 1 0
   let mask = 2 * mask + (level gt 0.5)
 end
 echo pass_mask = $&mask
+
+* Ready at every strobe
+* The detector gates clk with ready, so a strobe before ready leaves the
+* cleared 'absent' and passes any absent strobe. The mask above is printed
+* first, so that a short wait shows what it would have given.
+foreach strobe 1 2 3 4 5 6 7 8 9
+  let strobe_rise = -1
+  meas tran strobe_rise when v(clk)=$&half rise=$strobe
+  let level = -1
+  meas tran level find v(xdut.xdet.ready) at=$&strobe_rise
+  if strobe_rise lt 0 or level lt half
+    echo ERROR selftest: strobe $strobe comes before the detector is ready
+    quit 1
+  end
+end
 
 * Ready timer
 * ready can pass half the supply during the power-up ramp, before test

@@ -4,10 +4,15 @@
 
 `timescale 1ns / 1ps
 
+// Each wait covers 1.1 times the detector's slowest time with mismatch
+// (ss_cold), with one IF half-period (100 ns) added first where the time
+// rests on the IF peaks. FORGET and ATTACK are held above that bound: a
+// shorter forget starts the next weakened climb higher, and the hold
+// charges only on the peaks, whose phase the tester does not set.
 module nip_seq #(
-    parameter int READY_CYCLES  = 20,  // detector ready timer, 1.64 us at ss_cold with mismatch, and IF settling
-    parameter int FORGET_CYCLES = 14,  // hold droop after a present tone, 0.60 us at ss_cold with mismatch
-    parameter int ATTACK_CYCLES = 4    // hold charge after the pad opens, 160 ns at ss_cold with mismatch
+    parameter int READY_CYCLES  = 18,  // ready after test 1.64 us, bound 1.80 us
+    parameter int FORGET_CYCLES = 14,  // hold droop 0.60 us, bound 0.77 us
+    parameter int ATTACK_CYCLES = 4    // hold charge 160 ns, bound 286 ns
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       test_enable,    // asynchronous, active high, tied low in the field
