@@ -5,11 +5,12 @@
 `timescale 1ns / 1ps
 
 module nip_analog_model #(
-    parameter real MARGIN    = 1.10,
-    parameter real READY_NS  = 1635.0 * MARGIN,  // detector ready after test, ss_cold, mismatch
-    parameter real FORGET_NS = 598.0 * MARGIN,   // hold droop after a present tone, ss_cold, mismatch
-    parameter real ATTACK_NS = 160.0 * MARGIN,   // hold charge after the tone rises, ss_cold, mismatch
-    parameter real DECIDE_NS = 5.0               // StrongARM decision after the clk edge
+    parameter real READY_SLOWEST_NS  = 1635.0,  // detector ready after test, ss_cold, mismatch
+    parameter real FORGET_SLOWEST_NS = 598.0,   // hold droop after a present tone, ss_cold, mismatch
+    parameter real ATTACK_SLOWEST_NS = 160.0,   // hold charge after the tone rises, ss_cold, mismatch
+    parameter real IF_HALF_PERIOD_NS = 100.0,   // IF at 5 MHz
+    parameter real MARGIN            = 1.10,
+    parameter real DECIDE_NS         = 5.0      // StrongARM decision after the clk edge
 ) (
     input  logic       test,
     input  logic       loop,
@@ -24,6 +25,14 @@ module nip_analog_model #(
     input  logic       stuck_absent,
     output logic       det
 );
+
+    // Latencies
+    // The rule of the sequencer's waits: MARGIN over the slowest measured
+    // time, with one IF half-period added first where the time rests on
+    // the hold's charge at the IF peaks. Ready is a timer.
+    localparam real READY_NS  = READY_SLOWEST_NS * MARGIN;                         // 1798.5 ns
+    localparam real FORGET_NS = (FORGET_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 767.8 ns
+    localparam real ATTACK_NS = (ATTACK_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 286.0 ns
 
     // IF level against the trip point
     // The level is counted in smallest gain steps. A good code lies less

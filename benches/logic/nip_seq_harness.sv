@@ -6,6 +6,7 @@
 
 module nip_seq_harness #(
     parameter bit  FIELD           = 1'b0,   // test_enable tied low and no clock from time zero
+    parameter bit  LONG_WAITS      = 1'b0,   // the sequencer's one override, below
     parameter int  SEQUENCE_CYCLES = 100,    // 10 us
     parameter real CLOCK_NS        = 100.0
 ) (
@@ -38,19 +39,47 @@ module nip_seq_harness #(
     // clock_on changes only while the clock is low.
     assign sequencer_clock = clock & clock_on;
 
-    nip_seq sequencer (
-        .clock       (sequencer_clock),
-        .test_enable (test_enable),
-        .user_code   (user_code),
-        .det         (det),
-        .test        (test),
-        .loop        (loop),
-        .pad         (pad),
-        .strobe      (strobe),
-        .code        (code),
-        .pass_mask   (pass_mask),
-        .done        (done)
-    );
+    // Sequencer
+    // The product's waits, or long waits that overflow the 5-bit counter
+    // the defaults need (longest 18 cycles). Each is chosen so that, cut to
+    // 5 bits, it falls below its latency in the model and the strobe checks
+    // see it: ready 40 to 8 cycles (1.80 us), attack 34 to 2 (286 ns) and
+    // forget 70 to 6 (768 ns). Forget is the longest, and it also overflows
+    // the 6 bits of a counter sized from ready alone, again to 6 cycles
+    // (design failure 7.1).
+    if (LONG_WAITS) begin : long_waits
+        nip_seq #(
+            .READY_CYCLES  (40),
+            .FORGET_CYCLES (70),
+            .ATTACK_CYCLES (34)
+        ) sequencer (
+            .clock       (sequencer_clock),
+            .test_enable (test_enable),
+            .user_code   (user_code),
+            .det         (det),
+            .test        (test),
+            .loop        (loop),
+            .pad         (pad),
+            .strobe      (strobe),
+            .code        (code),
+            .pass_mask   (pass_mask),
+            .done        (done)
+        );
+    end else begin : product_waits
+        nip_seq sequencer (
+            .clock       (sequencer_clock),
+            .test_enable (test_enable),
+            .user_code   (user_code),
+            .det         (det),
+            .test        (test),
+            .loop        (loop),
+            .pad         (pad),
+            .strobe      (strobe),
+            .code        (code),
+            .pass_mask   (pass_mask),
+            .done        (done)
+        );
+    end
 
     nip_analog_model analog (
         .test          (test),
@@ -181,8 +210,8 @@ module nip_seq_harness #(
     always @(negedge loop) loop_fall_ns = $realtime;
     always @(negedge pad)  pad_fall_ns  = $realtime;
 
-    // Each strobe is timed against the analog model's latencies, which are
-    // the slowest measured ones plus a margin.
+    // Each strobe is timed against the analog model's latencies, which
+    // follow the rule of the sequencer's waits.
     always @(posedge strobe) begin : strobe_monitor
         int index;
 

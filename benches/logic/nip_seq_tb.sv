@@ -12,9 +12,13 @@ module nip_seq_tb;
     logic clock = 1'b0;
     always #(CLOCK_NS / 2) clock = ~clock;
 
-    // The product's waits on the tester, and a part in the field
+    // The product's waits on the tester, a part in the field, and long
+    // waits on the tester, whose sequence of 39.6 us gets 48 us as the
+    // product's 8.2 us gets 10 us
     nip_seq_harness #(.CLOCK_NS(CLOCK_NS))                tester (.clock(clock));
     nip_seq_harness #(.FIELD(1'b1), .CLOCK_NS(CLOCK_NS)) field  (.clock(clock));
+    nip_seq_harness #(.LONG_WAITS(1'b1), .SEQUENCE_CYCLES(480), .CLOCK_NS(CLOCK_NS))
+                    tester_long (.clock(clock));
 
     // Cycle limit
     int cycle = 0;
@@ -47,8 +51,19 @@ module nip_seq_tb;
         tester.run_case("drop_late",       1'b1, 3'b111, 3'b000, 3'b000, 1'b0,   1'b0,   3'b111, 70);
         tester.run_case("drop_after_done", 1'b1, 3'b011, 3'b000, 3'b000, 1'b0,   1'b0,   3'b011, 90);
 
+        // Long waits: drops with the counter beyond 5 bits, in the ready
+        // wait (count 32) and in the first forget wait (count 63)
+        tester_long.run_case("all_pass",       1'b1, 3'b111, 3'b000, 3'b000, 1'b0, 1'b0, 3'b111, -1);
+        tester_long.run_case("g2_step_high",   1'b1, 3'b111, 3'b100, 3'b000, 1'b0, 1'b0, 3'b011, -1);
+        tester_long.run_case("g0_step_low",    1'b1, 3'b111, 3'b000, 3'b001, 1'b0, 1'b0, 3'b110, -1);
+        tester_long.run_case("stuck_present",  1'b1, 3'b111, 3'b000, 3'b000, 1'b1, 1'b0, 3'b000, -1);
+        tester_long.run_case("tone_off",       1'b0, 3'b111, 3'b000, 3'b000, 1'b0, 1'b0, 3'b000, -1);
+        tester_long.run_case("drop_in_ready",  1'b1, 3'b111, 3'b000, 3'b000, 1'b0, 1'b0, 3'b111, 10);
+        tester_long.run_case("drop_in_forget", 1'b1, 3'b111, 3'b000, 3'b000, 1'b0, 1'b0, 3'b111, 120);
+
         $display("END-OF-TEST checks %0d failures %0d",
-                 tester.checks + field.checks, tester.failures + field.failures);
+                 tester.checks + field.checks + tester_long.checks,
+                 tester.failures + field.failures + tester_long.failures);
         $finish(0);
     end
 

@@ -98,7 +98,17 @@ def main():
     for line in missed:
         print(line, file=sys.stderr)
 
-    print(f"checks run: {checks}", file=sys.stderr)
+    # Checks and failures of each elaboration, from the judged lines
+    # ("PASS nip_seq_tb.tester_long.judge ...")
+    each = {}
+    for line in log.splitlines():
+        if RESULT.match(line):
+            instance = line.split()[1].split(".")[1]
+            ran, missed_here = each.get(instance, (0, 0))
+            each[instance] = (ran + 1, missed_here + line.startswith("FAIL"))
+    print(f"checks run: {checks} ("
+          + ", ".join(f"{name} {ran} with {missed_here} failed" for name, (ran, missed_here) in each.items())
+          + ")", file=sys.stderr)
     print(f"failures = {failures}")
 
 

@@ -55,16 +55,51 @@ def test_garbled_log_fails(log):
         logic_run.read_log(log)
 
 
-# Product waits
-# The bench must run the sequencer with its own defaults, so no bench file
-# may name a wait or override a parameter of nip_seq.
-def test_bench_runs_product_waits():
+# Product and long waits
+# The bench runs the sequencer with its own defaults, and once more with
+# long waits through one override, the only place a bench file may name a
+# wait. Each long wait must overflow the counter that the defaults need,
+# and forget must also overflow a counter sized from ready alone (design
+# failure 7.1), so that a counter sized for too few waits shows in the run.
+WAITS = ("READY_CYCLES", "FORGET_CYCLES", "ATTACK_CYCLES")
+OVERRIDE = re.compile(r"\bnip_seq\s*#\s*\((.*?)\)\s*\w+\s*\(", re.S)
+
+
+def counter_bits(longest):
+    """Width of a counter that holds longest, as $clog2(longest + 1)."""
+    return longest.bit_length()
+
+
+def product_waits():
+    text = (ROOT / logic_run.SOURCES[0]).read_text()
+    waits = {name: int(value)
+             for name, value in re.findall(r"parameter\s+int\s+(\w+_CYCLES)\s*=\s*(\d+)", text)}
+    assert sorted(waits) == sorted(WAITS), f"rtl/nip_seq.sv gives waits {waits}"
+    return waits
+
+
+def test_bench_waits():
+    overrides = []
+    named = {}
     for name in logic_run.SOURCES[1:]:
         text = (ROOT / name).read_text()
-        for wait in ("READY_CYCLES", "FORGET_CYCLES", "ATTACK_CYCLES"):
-            assert wait not in text, f"{name} names {wait}"
-        assert re.search(r"\bnip_seq\s*#", text) is None, f"{name} overrides nip_seq's parameters"
         assert "defparam" not in text, f"{name} overrides a parameter"
+        overrides += [(name, body) for body in OVERRIDE.findall(text)]
+        named[name] = sum(text.count(wait) for wait in WAITS)
+    assert len(overrides) == 1, f"{len(overrides)} overrides of nip_seq's parameters, expected one"
+
+    name, body = overrides[0]
+    named[name] -= 3
+    assert not any(named.values()), f"a wait named outside the override: {named}"
+    long_waits = {wait: int(value) for wait, value in re.findall(r"\.(\w+)\s*\(\s*(\d+)\s*\)", body)}
+    assert sorted(long_waits) == sorted(WAITS), f"{name} overrides {body.split()}"
+
+    defaults_range = 2 ** counter_bits(max(product_waits().values())) - 1
+    for wait, value in long_waits.items():
+        assert value > defaults_range, f"{wait} = {value} fits the defaults' counter (up to {defaults_range})"
+    ready_range = 2 ** counter_bits(long_waits["READY_CYCLES"]) - 1
+    assert long_waits["FORGET_CYCLES"] > max(long_waits["READY_CYCLES"], long_waits["ATTACK_CYCLES"])
+    assert long_waits["FORGET_CYCLES"] > ready_range, "forget fits a counter sized from ready alone"
 
 
 # Whole runs on a damaged copy
@@ -84,9 +119,13 @@ def run_copy(project):
 
 
 def test_copy_passes(tmp_path):
-    result = run_copy(copy_project(tmp_path))
+    project = copy_project(tmp_path)
+    result = run_copy(project)
     assert result.returncode == 0
     assert result.stdout == "failures = 0\n"
+    log = (project / "work" / "nip_seq_tb.log").read_text()
+    for elaboration in ("tester", "field", "tester_long"):
+        assert f"CASE nip_seq_tb.{elaboration}." in log, f"no case of {elaboration}"
 
 
 def test_compile_error_gives_no_figure(tmp_path):
