@@ -123,7 +123,7 @@ class Row:
 
     strips: net of each source or drain strip, left to right.
     gates: (net, side) of each finger, side +1 for a contact above the
-    diffusion and -1 below.
+    diffusion and -1 below. draw() draws the row's shapes.
     """
 
     def __init__(self, y0, width, length, sd, strips, gates, nmos, tie=None):
@@ -138,7 +138,12 @@ class Row:
         self.x1 = self.gate_x[-1] + length / 2 + sd
         self.nmos = nmos
         self.tie = tie
-        self.draw()
+
+    def exchange(self, nets):
+        """Rename nets of the strips, gates and tie, before the row is drawn."""
+        self.strips = [nets.get(net, net) for net in self.strips]
+        self.gates = [(nets.get(net, net), side) for net, side in self.gates]
+        self.tie = nets.get(self.tie, self.tie)
 
     def pad_y(self, side):
         """Bottom and top of the poly pad on one side."""
@@ -271,7 +276,8 @@ def strap(x, width, y0, y1, stops):
 # Quad placement
 # The second quad row is the first turned by 180 deg about QUAD_CENTRE, and
 # every LO lead, stub and strap of the quad turns into one of the other
-# phase, so each IF band and strap sees both phases alike.
+# phase, so each IF band and strap sees both phases alike. The turned row's
+# strips then have ifp with ifn and xp with xn exchanged (IF balance below).
 QUAD_LOW = 7.89
 QUAD_HIGH = 14.8
 QUAD_WIDTH = 5.0
@@ -300,6 +306,7 @@ def draw():
         n_gates += [(net, side)] * (1 if k in (0, 10) else 2)
     n_gates += [("vss", -1)]
     nmos = Row(0.0, 5.5, GM_LENGTH, SD, n_strips, n_gates, nmos=True, tie="vss")
+    nmos.draw()
 
     # Switching quad: two rows of 5 um fingers, the second turned by 180 deg
     # Each row ends in a dummy finger whose gate and outer strip are tied to
@@ -312,6 +319,20 @@ def draw():
     quad2 = Row(QUAD_LOW, QUAD_WIDTH, QUAD_LENGTH, SD_QUAD, q_strips[::-1], q2_gates, nmos=True, tie="ifp")
     quad1 = Row(QUAD_HIGH, QUAD_WIDTH, QUAD_LENGTH, SD_QUAD, q_strips, q1_gates, nmos=True, tie="ifp")
 
+    # IF balance
+    # The four switches form one loop ifp, xp, ifn, xn, so both end strips
+    # of a row are one node, and the turned row repeats the first row's
+    # ends: both rows' dummies loaded ifp. The second row has ifp with ifn
+    # and xp with xn exchanged, which keeps each switch between the right
+    # nodes and puts its ends and dummies on ifn. Its LO gates and pads are
+    # unchanged. The switches of each pair (M1 and M2 on xp, M3 and M4 on
+    # xn) now share one centroid, 0.48 um either side of the centre line.
+    quad2.exchange({"ifp": "ifn", "ifn": "ifp", "xp": "xn", "xn": "xp"})
+    drains = [sum(row.strips.count(net) for row in (quad1, quad2)) for net in ("ifp", "ifn")]
+    assert drains[0] == drains[1], drains
+    quad2.draw()
+    quad1.draw()
+
     # PMOS transconductors, 40 fingers of 5.5 um and two dummies
     p_strips = ["vdd"] + sum((["xn" if k % 2 == 0 else "xp", "vdd"] for k in range(21)), [])
     p_gates = [("vdd", 1)]
@@ -320,6 +341,7 @@ def draw():
         p_gates += [(net, side)] * (1 if k in (0, 20) else 2)
     p_gates += [("vdd", 1)]
     pmos = Row(23.77, 5.5, GM_LENGTH, SD, p_strips, p_gates, nmos=False, tie="vdd")
+    pmos.draw()
 
     # Guard rings: substrate around the NMOS row and the quad, well ring
     ring(-6.6, -1.2, 6.6, 6.6, ntap=False)
