@@ -99,16 +99,21 @@ selftest-toneoff: layout build/nip_seq.vvp
 	@grep -Eq 'pass_mask=0([^0-9.]|$$)' build/logs/selftest-toneoff.log \
 		|| { echo "selftest-toneoff: the mask is not 0" >&2; exit 1; }
 
-# Tester tone at ss_cold with the trip bench's eight mismatch seeds
+# Eight mismatch samples at the two ends of the margins: the weakened
+# strobe's at ss_cold and the own-level strobe's at ff_hot
+MISMATCH_CORNERS ?= ss_cold ff_hot
+
 selftest-mismatch: layout build/nip_seq.vvp
 	@mkdir -p build/logs
-	signoff sim signoff/nipreuse.toml selftest --corner ss_cold --samples 8 -j 8 \
-		--out build/signoff/selftest-mismatch > build/logs/selftest-mismatch.log 2>&1 \
-		|| { cat build/logs/selftest-mismatch.log; exit 1; }
-	@cat build/logs/selftest-mismatch.log
-	@! grep -q 'runs failed' build/logs/selftest-mismatch.log \
-		&& grep -q '^row selftest, met' build/logs/selftest-mismatch.log \
-		|| { echo "selftest-mismatch: a sample gave no mask or a mask other than 7" >&2; exit 1; }
+	@for corner in $(MISMATCH_CORNERS); do \
+		log=build/logs/selftest-mismatch-$$corner.log; \
+		signoff sim signoff/nipreuse.toml selftest --corner $$corner --samples 8 -j 8 \
+			--out build/signoff/selftest-mismatch-$$corner > $$log 2>&1 \
+			|| { cat $$log; exit 1; }; \
+		cat $$log; \
+		! grep -q 'runs failed' $$log && grep -q '^row selftest, met' $$log \
+			|| { echo "selftest-mismatch: a sample at $$corner gave no mask or a mask other than 7" >&2; exit 1; }; \
+	done
 
 # Single faults of the gain-code and loopback path, each applied to a copy
 # and run at ss_cold and ff_hot (build/coverage/coverage.csv)

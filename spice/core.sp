@@ -42,15 +42,16 @@ xmdp2  xn    vdd   vdd   vdd   sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=1
 * switch at a time: 17 uA/um, gm/ID about 11, 1/gm about 530 ohm against 2.7 kohm
 * at the source node. The source node's capacitance takes a further share,
 * and the model bench at tt gives eta x a1 = 12.1 mS against a1 = 15.5 mS,
-* so 78% of the RF current enters the quad. Each switch is two 5 um fingers on opposite
-* corners of a cross-quad; xm1 and xm3 own the rows' end drains.
+* so 78% of the RF current enters the quad. Each switch is two 5 um fingers, one in
+* each quad row. The first row ends on ifp drains and the second on ifn, so every
+* switch owns one end drain and one shared drain.
 xm1    ifp   lbp   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=3.3 as=1.65 pd=21.32 ps=10.66                              $ gm/ID about 11 at 0.17 mA
++ ad=2.475 as=1.65 pd=15.99 ps=10.66                            $ gm/ID about 11 at 0.17 mA
 xm2    ifn   lbn   xp    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.65 as=1.65 pd=10.66 ps=10.66
++ ad=2.475 as=1.65 pd=15.99 ps=10.66
 xm3    ifp   lbn   xn    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=3.3 as=1.65 pd=21.32 ps=10.66
++ ad=2.475 as=1.65 pd=15.99 ps=10.66
 xm4    ifn   lbp   xn    vss   sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.65 as=1.65 pd=10.66 ps=10.66
++ ad=2.475 as=1.65 pd=15.99 ps=10.66
 
 .ends nip_core
