@@ -14,11 +14,11 @@ nipreuse selftest bench: loopback self-test run by the sequencer's RTL
 
 * Conditions
 * A 100 ps step limit gave the decisions of a 50 ps run at tt, with margins
-* within 0.7 mV, in 80% of its CPU time. The sequence ends at 8.66 us with
+* within 0.7 mV, in 80% of its CPU time. The sequence ends at 8.86 us with
 * the sequencer's wait counts.
 .param tone=0.2
 .param v0=0 tramp=100n
-.param step=100p stop=8.8u
+.param step=100p stop=9u
 .include benches/circuit.sp
 
 * Tester tone, 905 MHz from 50 ohm per side

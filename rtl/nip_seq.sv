@@ -4,15 +4,15 @@
 
 `timescale 1ns / 1ps
 
-// Each wait covers 1.1 times the detector's slowest time with mismatch
+// Each wait covers 1.2 times the detector's slowest time with mismatch
 // (ss_cold), with one IF half-period (100 ns) added first where the time
-// rests on the IF peaks. FORGET and ATTACK are held above that bound: a
-// shorter forget starts the next weakened climb higher, and the hold
-// charges only on the peaks, whose phase the tester does not set.
+// rests on the IF peaks. The margin is 20%, not 10%, because an 18-cycle
+// ready wait left the hold higher at every weakened strobe (0.05 dB less
+// margin at ss_cold). FORGET is held above its bound for the same reason.
 module nip_seq #(
-    parameter int READY_CYCLES  = 18,  // ready after test 1.64 us, bound 1.80 us
-    parameter int FORGET_CYCLES = 14,  // hold droop 0.60 us, bound 0.77 us
-    parameter int ATTACK_CYCLES = 4    // hold charge 160 ns, bound 286 ns
+    parameter int READY_CYCLES  = 20,  // ready after test 1.64 us, bound 1.96 us
+    parameter int FORGET_CYCLES = 14,  // hold droop 0.60 us, bound 0.84 us
+    parameter int ATTACK_CYCLES = 4    // hold charge 160 ns, bound 312 ns
 ) (
     input  logic       clock,          // tester clock, 10 MHz
     input  logic       test_enable,    // asynchronous, active high, tied low in the field

@@ -9,7 +9,7 @@ module nip_analog_model #(
     parameter real FORGET_SLOWEST_NS = 598.0,   // hold droop after a present tone, ss_cold, mismatch
     parameter real ATTACK_SLOWEST_NS = 160.0,   // hold charge after the tone rises, ss_cold, mismatch
     parameter real IF_HALF_PERIOD_NS = 100.0,   // IF at 5 MHz
-    parameter real MARGIN            = 1.10,
+    parameter real MARGIN            = 1.20,
     parameter real DECIDE_NS         = 5.0      // StrongARM decision after the clk edge
 ) (
     input  logic       test,
@@ -30,9 +30,9 @@ module nip_analog_model #(
     // The rule of the sequencer's waits: MARGIN over the slowest measured
     // time, with one IF half-period added first where the time rests on
     // the hold's charge at the IF peaks. Ready is a timer.
-    localparam real READY_NS  = READY_SLOWEST_NS * MARGIN;                         // 1798.5 ns
-    localparam real FORGET_NS = (FORGET_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 767.8 ns
-    localparam real ATTACK_NS = (ATTACK_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 286.0 ns
+    localparam real READY_NS  = READY_SLOWEST_NS * MARGIN;                         // 1962.0 ns
+    localparam real FORGET_NS = (FORGET_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 837.6 ns
+    localparam real ATTACK_NS = (ATTACK_SLOWEST_NS + IF_HALF_PERIOD_NS) * MARGIN;  // 312.0 ns
 
     // IF level against the trip point
     // The level is counted in smallest gain steps. A good code lies less

@@ -41,10 +41,10 @@ module nip_seq_harness #(
 
     // Sequencer
     // The product's waits, or long waits that overflow the 5-bit counter
-    // the defaults need (longest 18 cycles). Each is chosen so that, cut to
+    // the defaults need (longest 20 cycles). Each is chosen so that, cut to
     // 5 bits, it falls below its latency in the model and the strobe checks
-    // see it: ready 40 to 8 cycles (1.80 us), attack 34 to 2 (286 ns) and
-    // forget 70 to 6 (768 ns). Forget is the longest, and it also overflows
+    // see it: ready 40 to 8 cycles (1.96 us), attack 34 to 2 (312 ns) and
+    // forget 70 to 6 (838 ns). Forget is the longest, and it also overflows
     // the 6 bits of a counter sized from ready alone, again to 6 cycles
     // (design failure 7.1).
     if (LONG_WAITS) begin : long_waits
