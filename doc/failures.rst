@@ -444,6 +444,30 @@ on the drawn core.
    levels, prints the least margins only when all three codes gave one,
    and those faults were run again.
 
+6.12 Ready wait of 18 cycles lowered every weakened margin
+   To cut the selftest bench's run and to give the waits and the logic
+   bench's model one margin of 10% over the slowest time with mismatch,
+   the ready wait was cut from 20 to 18 cycles (1.80 us against ready at
+   1.64 us). At ss_cold the selftest bench (extracted core, commit b00baea)
+   still returned 7, but every weakened margin fell, by 0.09 dB at the top
+   code and 0.05 dB at the low code (least 1.300 dB against 1.351 dB at
+   a630425), and every own-level margin rose by about as much, so the hold
+   stood higher against the reference at each weakened strobe. The
+   mismatch sample whose weakened margin was 0.37 dB would have kept about
+   0.32 dB, below the least that a cut may leave. The waits now take a
+   margin of 20% (ready 20 cycles against 1.96 us), and the logic bench's
+   model takes the same.
+
+6.13 iip3 run stopped by its time-out under load
+   A signoff run of signoff/nipreuse.toml with other simulations on the
+   machine, about twice as many runs as cores, stopped the iip3 run at tt
+   after its 20 minutes of wall time, about 600 s into its processor time,
+   and the row read 'not measured'. A two-core machine running both
+   configurations side by side loads its cores the same way. Each bench's
+   time-out is now about three times its processor time a run at tt
+   (40 minutes for the startup, selftest and iip3 benches, 20 for the
+   model).
+
 7 Sequencer
 -----------
 
