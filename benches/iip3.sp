@@ -27,17 +27,20 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 .options num_threads=1 reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
+* Time step
+* A 20 ps step limit read -10.679 dBm at tt against -10.701 dBm at 10 ps,
+* both with an IM3 slope of 3.049, in 81% of the processor time.
 .control
-tran 10p 0.95u 0.5u
+tran 20p 0.95u 0.5u
 write iip3_gain.raw
 alterparam two_tone=1
 alterparam prf=-40
 reset
-tran 10p 0.95u 0.5u
+tran 20p 0.95u 0.5u
 write iip3_low.raw
 alterparam prf=-35
 reset
-tran 10p 0.95u 0.5u
+tran 20p 0.95u 0.5u
 write iip3_high.raw
 .endc
 
