@@ -103,17 +103,24 @@ selftest-toneoff: layout build/nip_seq.vvp
 # strobe's at ss_cold and the own-level strobe's at ff_hot
 MISMATCH_CORNERS ?= ss_cold ff_hot
 
+# signoff's row line read 'met' with a sample at mask 0, so the mask of
+# every run is read from its own log. Both corners run whatever the first
+# gives.
 selftest-mismatch: layout build/nip_seq.vvp
 	@mkdir -p build/logs
-	@for corner in $(MISMATCH_CORNERS); do \
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
 		log=build/logs/selftest-mismatch-$$corner.log; \
 		signoff sim signoff/nipreuse.toml selftest --corner $$corner --samples 8 -j 8 \
 			--out build/signoff/selftest-mismatch-$$corner > $$log 2>&1 \
 			|| { cat $$log; exit 1; }; \
 		cat $$log; \
-		! grep -q 'runs failed' $$log && grep -q '^row selftest, met' $$log \
-			|| { echo "selftest-mismatch: a sample at $$corner gave no mask or a mask other than 7" >&2; exit 1; }; \
-	done
+		runs=$$(find build/signoff/selftest-mismatch-$$corner -name run.log | wc -l); \
+		passed=$$(find build/signoff/selftest-mismatch-$$corner -name run.log \
+			-exec grep -lx 'pass_mask = 7' {} + | wc -l); \
+		echo "selftest-mismatch: $$passed of $$runs runs at $$corner gave pass_mask = 7"; \
+		[ $$runs -eq 9 ] && [ $$passed -eq $$runs ] || status=1; \
+	done; \
+	exit $$status
 
 # Single faults of the gain-code and loopback path, each applied to a copy
 # and run at ss_cold and ff_hot (build/coverage/coverage.csv)

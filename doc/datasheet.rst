@@ -360,36 +360,53 @@ the sequence and followed again after it. Its ports are listed below.
      - output
      - Set at the end of the sequence
 
-The waits are counted in clock cycles. The table below gives them with the
-detector's slowest timing in the selftest bench at the five corners and in
-its eight mismatch samples at ss_cold (circuit of commit 5a2f7a1,
-extracted core). The logic bench's model of the analog side takes these
-times plus 10%.
+The waits are counted in clock cycles. Each covers 1.2 times the
+detector's slowest time in the selftest bench with mismatch, with one IF
+half-period (100 ns) added first where the time rests on the hold's charge
+at the IF peaks, whose phase the tester does not set. The logic bench's
+model of the analog side takes the same bounds. The table below gives the
+waits, the slowest times (selftest bench at the five corners and in its
+eight mismatch samples at ss_cold, circuit of commit 5a2f7a1, extracted
+core) and the bounds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 54
+   :widths: 20 10 10 14 12 34
 
    * - Wait
      - Cycles
      - Time (us)
+     - Slowest (us)
+     - Bound (us)
      - Covers
    * - READY_CYCLES
      - 20
      - 2.0
-     - Detector ready 1.46 us after test at ss_cold, 1.64 us in its
-       slowest mismatch sample, and the IF's settling
+     - 1.64
+     - 1.96
+     - Detector ready after test (1.46 us at ss_cold nominal), and the IF's
+       settling
    * - ATTACK_CYCLES
      - 4
      - 0.4
-     - Hold above the reference 108 ns after pad falls at ss_hot, 160 ns in
-       the slowest mismatch sample at ss_cold, taken before the weakened and
+     - 0.16
+     - 0.31
+     - Hold above the reference after pad falls, before the weakened and
        the own-level strobes
    * - FORGET_CYCLES
      - 14
      - 1.4
-     - Hold below the reference 0.49 us after loop falls at ss_cold, 0.60 us
-       in its slowest mismatch sample
+     - 0.60
+     - 0.84
+     - Hold below the reference after loop falls (0.49 us at ss_cold
+       nominal)
+
+The forget wait is held above its bound, because a shorter one starts the
+next weakened climb higher and takes margin from the weakened strobe. A
+ready wait of 18 cycles, a margin of 10%, cost every weakened strobe at
+ss_cold 0.02 to 0.09 dB of margin for the same reason (design failures,
+section 6.12). The first strobe comes 2.0 us after test, more than the
+1.5 us that the preamp gates need to settle through 150 kohm.
 
 done is set 84 clock cycles after test_enable rises (8.4 us). The
 production procedure is therefore to start the tester tone, hold
@@ -400,7 +417,10 @@ The selftest bench runs the sequencer's RTL in ngspice's co-simulation
 (``d_cosim`` with Icarus) around the whole circuit, the drawn core
 extracted, with the tester tone, the LO and the IF load above. test_enable
 is low from power-up and rises at 455 ns, and the sequencer's pins have
-1 ns edges through 1 kohm. The table below gives its figures at each
+1 ns edges through 1 kohm. The bench fails when any strobe reaches the clk
+pin before the detector's ready, because the detector gates clk with ready
+and a strobe that it does not pass leaves the cleared 'absent', which
+satisfies every absent strobe. The table below gives its figures at each
 corner (``signoff sim signoff/nipreuse.toml selftest``, one corner a run,
 circuit of commit 5a2f7a1). The IF is half the peak-to-peak differential
 IF over the 200 ns before a strobe, and a margin is hold less reference at

@@ -307,6 +307,19 @@ detector and the attenuator on the schematic.
    preamp compresses; which of the two accounts for more was not run. The
    taps were raised by 0.9 dB, to 38 mV at tt.
 
+4.18 Good part rejected at ff_hot
+   make selftest-mismatch, run for the first time at ff_hot as well as
+   ss_cold (commit fb8e113, extracted core of layout 7185832), gave
+   pass_mask = 0 in sample 7 at ff_hot. Its loop-closed IF was 32.7 to
+   33.5 mV, as in the other samples, but the hold stood 2.6 mV under the
+   reference at the top code's own-level strobe and only 0.5 to 0.8 mV over
+   it at the other two codes, which the comparator read as absent, so the
+   trip point of that sample lies about 0.2 dB above its loop-closed IF
+   (estimate). The nominal part keeps 1.26 dB there, and the other seven
+   samples 1.26 to 1.85 dB. Nothing in the circuit was changed for it: the
+   share of good parts that the test rejects, and what would lower it, are
+   recorded in the datasheet (section 6), and the pending list keeps it.
+
 5 Layout
 --------
 
@@ -467,6 +480,13 @@ on the drawn core.
    time-out is now about three times its processor time a run at tt
    (40 minutes for the startup, selftest and iip3 benches, 20 for the
    model).
+
+6.14 Mismatch target passed with a sample at mask 0
+   make selftest-mismatch decided from signoff's row line, which read
+   'met: 7' at ff_hot although sample 7 printed pass_mask = 0 and the
+   summary line above it gave pass_mask=0..7. The target now counts the runs
+   whose log holds pass_mask = 7 and fails unless all nine runs of each
+   corner (nominal and eight samples) do.
 
 7 Sequencer
 -----------
