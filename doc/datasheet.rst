@@ -525,12 +525,121 @@ mismatch moves them by the trip point's spread.
      - 1.52
      - 4.10
 
-``make selftest-mismatch`` ran the selftest bench at ss_cold with the trip
-bench's eight mismatch seeds (commit d9cc9eb, circuit of 5a2f7a1). Every
-sample returned pass_mask = 7. Over the samples x lay between 1.26 and
-4.09 dB, and the least weakened margin was 0.37 dB (sample 8), against
-1.35 dB for the nominal part. The detector was ready 1.37 to 1.63 us after
-test.
+``make selftest-mismatch`` runs the selftest bench with eight mismatch
+samples at the two ends of the margins, ss_cold (the weakened strobe) and
+ff_hot (the own-level strobe). The table below gives, for each sample, the
+mask and the least margin of each kind over the three codes in dB, which
+are estimates as above (commit fb8e113, waits of 20, 14 and 4 cycles,
+extracted core of layout 7185832). The run ended with 17 of 18 masks at 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 18 14 20
+
+   * - Sample
+     - ss_cold mask
+     - ss_cold weakened (dB)
+     - ss_cold own level (dB)
+     - ff_hot mask
+     - ff_hot own level (dB)
+   * - nominal
+     - 7
+     - 1.28
+     - 3.45
+     - 7
+     - 1.26
+   * - 1
+     - 7
+     - 1.46
+     - 3.21
+     - 7
+     - 1.38
+   * - 2
+     - 7
+     - 0.64
+     - 3.84
+     - 7
+     - 1.54
+   * - 3
+     - 7
+     - 1.64
+     - 3.27
+     - 7
+     - 1.30
+   * - 4
+     - 7
+     - 1.76
+     - 2.98
+     - 7
+     - 1.26
+   * - 5
+     - 7
+     - 0.94
+     - 3.46
+     - 7
+     - 1.51
+   * - 6
+     - 7
+     - 0.68
+     - 3.84
+     - 7
+     - 1.68
+   * - 7
+     - 7
+     - 2.30
+     - 1.36
+     - 0
+     - about -0.19
+   * - 8
+     - 7
+     - 0.42
+     - 4.04
+     - 7
+     - 1.85
+
+Sample 7 at ff_hot is a good part that the test rejects (design failures,
+section 4.18). Its top code read absent at its own level with the hold
+2.6 mV under the reference, and its other two codes stood 0.5 and 0.8 mV
+over it, within the comparator's offset. Its margin in the table is
+estimated from the two loop-closed strobes of the top code. The weakened
+margins at ff_hot were 3.21 dB or more, and the own-level margins at
+ss_cold 1.36 dB or more. The detector was ready 1.37 to 1.63 us after test
+at ss_cold and 0.47 to 0.53 us at ff_hot.
+
+A normal fit to the eight samples' least margins estimates the share of
+good parts that fail. At ss_cold the weakened margin has a mean of 1.23 dB
+and a standard deviation of 0.66 dB, so about 3.0% of good parts would
+trip at a weakened strobe. At ff_hot the own-level margin has a mean of
+1.29 dB and a standard deviation of 0.63 dB, so about 2.0% would read
+absent at their own level. Both are far above 0.1%, which needs each mean
+to be 3.09 standard deviations, 0.80 dB more at ss_cold and 0.66 dB more
+at ff_hot. The levers are listed below with what each would give.
+
+- The pad's loss. Every weakened margin grows with the pad's loss, which
+  is 5.07 to 5.10 dB at ss_cold. A code one step high is still caught
+  while the loss stays below the step plus x, and at ss_cold the smallest
+  step is 5.42 dB and the least x over the samples 1.36 dB, so the loss
+  could rise to 6.78 dB there. 0.8 dB more (about 5.9 dB) would bring the
+  ss_cold end to 0.1%. The pad loses 0.3 dB more at ff_hot (5.33 to
+  5.39 dB), where the smallest step is 5.63 dB, so the same rise leaves a
+  one-step-high code caught only where x exceeds 0.5 dB at ff_hot.
+- The loopback level. The taps set x at every corner alike: 0.66 dB more
+  would bring the ff_hot end to 0.1% and take 0.66 dB from every weakened
+  margin, so it needs the pad to rise by 1.46 dB in all, beyond what
+  ff_hot allows for the one-step-high catch.
+- The spread of x over the samples. Its standard deviation is 0.63 to
+  0.66 dB at both ends, against 0.37 dB for the trip point alone in the
+  trip bench, so the loopback path's own mismatch adds about as much as the
+  detector. At today's centring, 0.1% at both ends needs 0.40 dB, a cut of
+  about 40%.
+- The gain's spread over the corners. The conversion gain runs from
+  22.57 dB (ff_hot) to 24.65 dB (ss_cold), and x of the nominal part from
+  1.26 to 3.79 dB, 2.5 dB of the 5.1 dB window that the pad leaves. A
+  loopback level or trip point that followed the gain over the corners
+  would hand each end up to half of that.
+
+No lever has been applied, and the pending list keeps the false-reject
+share.
 
 ``make coverage`` applied 25 single faults of the gain-code and loopback
 path one at a time to copies of the project and ran the selftest bench at

@@ -280,6 +280,179 @@ findings of that review in the same form.
        quad dummies add about 15 um2 of drain area to ifp only, which was
        not simulated as an imbalance.
 
+1.3 Review of the self-test repairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The self-test, sequencer, model notes and layout repairs were read again
+at commit a630425, and its CI was run on a clean clone (green, 1836 s for
+make check and 13,600 s of processor time on 8 cores). The table below
+keeps the five findings of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 26 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R9
+     - CI took 30.6 minutes and 13,600 s of processor time on 8 cores, over
+       the 30-minute aim before the I/Q pair adds about 3,000 s, and a
+       2-core machine would need about 6,900 s.
+     - serious
+     - Cuts only where the review of the cuts (section 1.4) allows, each
+       bench's processor time measured alone before any figure is set, and
+       CI printing its own processor time.
+     - .ci/run (wall and processor time), the README's CI table
+     - @@R9@@
+   * - R10
+     - Both quad rows ended in dummies tied to ifp, so ifp carried about
+       15 um2 more drain diffusion than ifn, and the imbalance was not
+       simulated.
+     - moderate
+     - The second quad row has ifp with ifn and xp with xn exchanged, so
+       its end strips and dummies are on ifn and each IF node has five
+       drain strips.
+     - core sign-off (DRC, LVS), the offset row at tt with its eight
+       samples and make loleak on the new layout, the layout record
+       (doc/layout.rst, section 3.1)
+     - On layout 7185832 each IF node has 14.025 um2 of extracted drain and
+       source area (21.450 and 3.300 before), DRC is clean and LVS matches
+       (signoff run signoff/core.toml, SIGNOFF PASS). The offset samples at
+       tt read 0.48 to 11.22 mV (0.39 to 4.98 mV before; the same seeds now
+       fall on other switch fingers, and one run without mismatch gave
+       -0.012 mV against -0.015 mV), and the LO at the RF pins -120.07 dBm
+       against -121.67 dBm. The switches of each pair, not each switch,
+       now share a centroid; no gradient was simulated.
+   * - R11
+     - The iip3 row moved from -10.4 to -10.8 dBm at tt between the CI runs
+       of 8f1d81c and 2176490, with no cause recorded.
+     - moderate
+     - None to the circuit. The cause is recorded (design failures,
+       section 6.15), and the bench's limits are stated with it.
+     - one iip3 run at tt a commit, extracted core
+     - The CI figures were confirmed (8f1d81c -10.398 dBm, 2176490
+       -10.784 dBm). At the bench's reltol of 1e-4 the move fell at 5a2f7a1
+       (-10.487 to -10.784 dBm), whose taps sit behind open switches and
+       whose gain and IF fundamentals equal its parent's to 0.0002 dB: at
+       reltol 1e-5 the two read -10.624 and -10.634 dBm. At 1e-5 the real
+       move is 0.24 dB, 0.14 dB at d82d49a (the detector's larger input on
+       the IF pins: that commit with its parent's detector reads -10.374
+       dBm) and 0.07 dB at e472325 (the balanced LO routing, of which the
+       end dummies take 0.01 dB).
+   * - R12
+     - The logic bench ran only the defaults' waits, so a counter sized for
+       the defaults passed it, and the selftest bench failed only when
+       ready never rose, so a ready wait shorter than the ready time let
+       the first strobe read the cleared 'absent'.
+     - moderate
+     - The selftest bench fails when a strobe reaches clk before ready,
+       after printing the mask. The waits and the logic bench's model use
+       one margin of 20% over the slowest time with mismatch, with one IF
+       half-period added first on the hold's latencies. The logic bench
+       runs a second elaboration with waits of 40, 70 and 34 cycles, beyond
+       the 5-bit counter of the defaults, and a planted fault sizes the
+       counter from the ready wait alone (design failure 7.1).
+     - selftest bench at every corner, logic bench (logic_bench row), the
+       faults seq_short_wait and seq_counter_width, a patched copy of the
+       selftest bench run by hand
+     - The logic bench runs 349 checks with no failure (245 on the
+       defaults, 100 on the long waits, 4 in the field). On copies
+       seq_short_wait gives 41 failed checks, seq_counter_width 12 and
+       seq_pass_on_either_strobe 15 (commit fb8e113). A copy with the ready
+       wait at 12 cycles (the seq_short_wait patch) gave pass_mask = 7 at
+       ss_cold, and the bench stopped on strobe 1 coming before ready.
+   * - R13
+     - At ff_hot the own-level margin over eight samples of a seed outside
+       the project was 0.56 to 2.82 dB (1.30 dB nominal), and at ss_cold
+       the least weakened margin was 0.37 dB of eight; the false-reject
+       share was not recorded.
+     - moderate
+     - make selftest-mismatch runs ss_cold and ff_hot and judges the mask
+       of every run; the share of good parts that fail is estimated from
+       the samples, and the levers are named with numbers (datasheet,
+       section 6).
+     - make selftest-mismatch
+     - At commit fb8e113 (extracted core of layout 7185832) 17 of 18
+       masks were 7. Sample 7 at ff_hot gave 0 (design failure 4.18). The
+       least weakened margin at ss_cold was 0.42 dB and the least
+       own-level margin at ff_hot about -0.19 dB. A normal fit estimates
+       3.0% of good parts failing at ss_cold and 2.0% at ff_hot, against
+       0.1%. No lever is applied yet, and the pending list keeps it.
+
+1.4 Review of the processor-time cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before any cut, a reviewer read the plan of cuts against the circuit, the
+benches, the design failures and a stored selftest waveform. The table
+below keeps its five findings, each a bound on what a cut may do, with
+what was done under it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 26 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Bound
+     - Check
+     - Status
+   * - CPU1
+     - The hold charges only on the IF peaks, every 100 ns, and an attack
+       wait of 2 cycles misses the second peak for a slow part at another
+       IF phase.
+     - serious
+     - ATTACK is not cut, and a wait built on IF peaks gets one IF
+       half-period added before any margin.
+     - selftest at four tone phases at ss_hot and ff_hot with mismatch,
+       before any change to ATTACK
+     - ATTACK stays at 4 cycles (0.4 us against a bound of 0.31 us with the
+       half-period). The check was not run, because ATTACK was not changed.
+   * - CPU2
+     - A forget wait of 8 cycles starts the next weakened climb 26 to 30 mV
+       higher and would leave the 0.37 dB sample at ss_cold about 0.1 dB.
+     - moderate
+     - No wait lowers the following strobe's margin below 0.37 dB weakened
+       at ss_cold with mismatch and 1.30 dB own-level at ff_hot nominal.
+     - selftest bench at ss_cold, make selftest-mismatch at ss_cold and
+       ff_hot
+     - FORGET stays at 14 cycles. A ready wait of 18 cycles lowered every
+       weakened margin at ss_cold (least 1.351 to 1.300 dB, design failure
+       6.12) and was withdrawn. With the waits of a630425, the least
+       weakened margin with mismatch at ss_cold is 0.42 dB. The own-level
+       margin at ff_hot nominal is 1.26 dB on the balanced layout of R10,
+       which changes no wait.
+   * - CPU3
+     - A ready timer 2.5 times faster strobes at 0.9 us with 6.5% of the
+       preamp gates' step left, and a good part reads present at its
+       absent strobe.
+     - serious
+     - The first strobe stays at least 1.5 us after test unless the preamp
+       gates are precharged while the detector is not ready.
+     - selftest at ss_hot with mismatch, trip row
+     - The first strobe stays 2.0 us after test, and no precharge was
+       added, so the check was not needed and not run.
+   * - CPU4
+     - READY gave 22% over the slowest ready time while the analog model
+       accepted 10%, and the bench could not see a strobe before ready.
+     - moderate
+     - As R12.
+     - selftest bench, logic bench
+     - As R12: one margin of 20% for the waits and the model.
+   * - CPU5
+     - The start-up bench's 13 us and 50 ps are fixed by its definition and
+       design failure 6.1, and the safe cuts add up to about 1,000 to
+       1,400 s, so a figure of 10,000 s had no source.
+     - moderate
+     - The processor-time figure is set from a table of each bench measured
+       alone.
+     - the README's CI table
+     - @@CPU5@@
+
 2 Departures from the plan's budgets
 ------------------------------------
 

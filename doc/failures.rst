@@ -488,6 +488,26 @@ on the drawn core.
    whose log holds pass_mask = 7 and fails unless all nine runs of each
    corner (nominal and eight samples) do.
 
+6.15 iip3 figure moved by solver error and a second-order product
+   The iip3 row read -10.4 dBm at tt in the CI runs up to 8f1d81c and
+   -10.8 dBm from 2176490. One iip3 run at tt a commit (extracted core)
+   put the step at 5a2f7a1, which changed only tap resistors behind open
+   pass switches and left the gain and both IF fundamentals equal to
+   0.0002 dB. The figure is read at -40 dBm a tone, where IM3 is 74 uV at
+   the IF, and at the bench's reltol of 1e-4 the solver moves it by about
+   5 uV, about 0.3 dB: at reltol 1e-5 the two commits read -10.624 and
+   -10.634 dBm. At 1e-5 the circuit's own move from 8f1d81c is 0.24 dB,
+   0.14 dB from the detector's larger input at d82d49a and 0.07 dB from the
+   balanced LO routing at e472325. The tones of the specification also put
+   the second-order product f2 - f1 on the 5 MHz IM3 line. Runs with the LO
+   shifted by half a period, which turns the sign of the IM3 part only,
+   showed it at 2.3% of the IF common mode's 5 MHz term at 8f1d81c, worth
+   +0.05 dB at the bench's LO phase, and 0.19% from 5a2f7a1 on. The bench
+   was not changed, because a tighter tolerance takes 1.7 times the
+   processor time and the row has about 9 dB of margin. Its figure is
+   therefore good to about 0.15 dB, and a move smaller than that needs a
+   run at reltol 1e-5 before it is read as a change of the circuit.
+
 7 Sequencer
 -----------
 
