@@ -52,33 +52,9 @@ module nip_seq_harness #(
             .READY_CYCLES  (40),
             .FORGET_CYCLES (70),
             .ATTACK_CYCLES (34)
-        ) sequencer (
-            .clock       (sequencer_clock),
-            .test_enable (test_enable),
-            .user_code   (user_code),
-            .det         (det),
-            .test        (test),
-            .loop        (loop),
-            .pad         (pad),
-            .strobe      (strobe),
-            .code        (code),
-            .pass_mask   (pass_mask),
-            .done        (done)
-        );
+        ) sequencer (.clock(sequencer_clock), .*);
     end else begin : product_waits
-        nip_seq sequencer (
-            .clock       (sequencer_clock),
-            .test_enable (test_enable),
-            .user_code   (user_code),
-            .det         (det),
-            .test        (test),
-            .loop        (loop),
-            .pad         (pad),
-            .strobe      (strobe),
-            .code        (code),
-            .pass_mask   (pass_mask),
-            .done        (done)
-        );
+        nip_seq sequencer (.clock(sequencer_clock), .*);
     end
 
     nip_analog_model analog (
