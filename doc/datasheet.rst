@@ -198,7 +198,7 @@ with a 100 ns ramp, and every measurement window starts 0.55 us after it.
 The table below gives each row of the specification with its limit and the
 least, typical and greatest value over the corners of the row and, where
 the row draws mismatch, its eight fixed-seed samples. The values come from
-the CI run of commit 2176490 on a clean clone (``.ci/run``). The drawn
+the CI run of commit abbc9f6 on a clean clone (``.ci/run``). The drawn
 core ``nip_core`` runs extracted (capacitance only) in every bench that
 holds it, and every other block runs as schematic. The
 trip bench holds the detector and the IF load without the core, the logic
@@ -211,9 +211,9 @@ the typical column gives their mean.
 
 In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.02 at tt, and the smallest quad switch margin beyond saturation, read
-from node voltages, was 0.27 V (ff_hot). The IF common mode moved by at
-most 3.9 mV across any measurement window. The supply current is 2.62 mA
+3.05 at tt, and the smallest quad switch margin beyond saturation, read
+from node voltages, was 0.26 V (ff_hot). The IF common mode moved by at
+most 4.3 mV across any measurement window. The supply current is 2.62 mA
 at tt, 2.45 mA on the ss process and 2.95 mA on the ff process, all at
 1.8 V and 27 C. Start-up is longest at the 1.98 V corners (1.84 us at
 ff_hot), where the IF common mode follows the supply ramp and cannot be
@@ -222,14 +222,18 @@ within 1% of its final value before about 1.74 us after the supply passes
 fast corner) and no routing, DRC or antenna violation. The flow times both
 its corners with the platform's nominal RC extraction, since it has one set
 of RC rules, so wire resistance and capacitance do not move with the
-corner.
+corner. The iip3 figure is good to about 0.15 dB (design failures, section
+6.15), and the IF offset's samples moved by up to 10 mV from earlier runs
+when the quad's IF nodes were balanced, because the same seeds then fall
+on other switch fingers (layout record, section 3.1).
 
-The five planted faults were each caught in that run. A swapped CMFB
-input pair gave -87.2 dB and PMOS coupling capacitors tied to the opposite
-RF pins gave 10.21 dB, both by function_typical. A sequencer that passes a
-code on either strobe gave 11 failed checks and one whose ready wait is
-cut to 12 cycles gave 41 in the logic bench, and crossed quad gates in the
-layout failed LVS. Both configurations ended in SIGNOFF PASS.
+The six planted faults were each caught in that run. A swapped CMFB input
+pair gave -115.8 dB and PMOS coupling capacitors tied to the opposite RF
+pins gave 10.23 dB, both by function_typical. A sequencer that passes a
+code on either strobe gave 15 failed checks, one whose ready wait is cut
+to 12 cycles 41, and one whose wait counter is sized from the ready wait
+alone 12, in the logic bench, and crossed quad gates in the layout failed
+LVS. Both configurations ended in SIGNOFF PASS.
 
 5 Gain codes
 ------------
@@ -421,8 +425,8 @@ is low from power-up and rises at 455 ns, and the sequencer's pins have
 pin before the detector's ready, because the detector gates clk with ready
 and a strobe that it does not pass leaves the cleared 'absent', which
 satisfies every absent strobe. The table below gives its figures at each
-corner (``signoff sim signoff/nipreuse.toml selftest``, one corner a run,
-circuit of commit 5a2f7a1). The IF is half the peak-to-peak differential
+corner, from the selftest row of the CI run of commit abbc9f6 on a clean
+clone (extracted core of layout 7185832). The IF is half the peak-to-peak differential
 IF over the 200 ns before a strobe, and a margin is hold less reference at
 a strobe, positive for the expected decision. The margins in dB are
 estimates: the bench takes hold less reference as linear in the IF
@@ -443,57 +447,53 @@ the trip amplitude, and the own-level margin in dB is x.
      - Least own-level margin (mV, dB)
    * - tt
      - 7
-     - 37.1 to 37.5
+     - 37.2 to 37.3
      - 20.4 to 20.5
-     - 5.17 to 5.28
-     - 66.8, 39.4
-     - 23.3, 2.42
-     - 34.5, 2.63
+     - 5.19 to 5.22
+     - 66.8, 39.6
+     - 23.8, 2.41
+     - 33.7, 2.61
    * - ss_hot
      - 7
-     - 35.0 to 36.5
-     - 19.9 to 20.4
-     - 4.91 to 5.03
-     - 56.7, 36.1
-     - 25.0, 2.69
-     - 23.5, 1.98
+     - 35.1 to 36.6
+     - 19.8 to 20.5
+     - 4.96 to 5.05
+     - 56.7, 37.0
+     - 25.2, 2.75
+     - 23.5, 1.99
    * - ff_cold
      - 7
-     - 38.0 to 38.3
-     - 20.2 to 20.5
-     - 5.42 to 5.51
-     - 73.2, 43.7
-     - 24.7, 2.49
-     - 36.8, 2.77
+     - 37.9 to 38.3
+     - 20.2 to 20.4
+     - 5.44 to 5.47
+     - 73.2, 42.7
+     - 24.8, 2.52
+     - 36.3, 2.74
    * - ss_cold
      - 7
-     - 40.0 to 43.8
-     - 22.5 to 24.2
-     - 5.00 to 5.14
-     - 57.1, 38.4
-     - 13.7, 1.35
-     - 43.8, 3.36
+     - 40.2 to 43.5
+     - 22.4 to 24.3
+     - 5.07 to 5.10
+     - 57.2, 37.4
+     - 13.1, 1.28
+     - 44.5, 3.45
    * - ff_hot
      - 7
-     - 33.3 to 33.7
+     - 33.2 to 33.7
      - 17.9 to 18.3
-     - 5.30 to 5.40
-     - 69.6, 34.6
-     - 34.7, 3.80
-     - 15.7, 1.30
+     - 5.33 to 5.39
+     - 69.6, 34.8
+     - 35.2, 3.80
+     - 15.1, 1.26
 
 The detector was ready 0.49 us (ff_hot) to 1.46 us (ss_cold) after test,
-the hold crossed the reference 59 to 108 ns after pad fell, and it forgot
-the own-level tone 58 to 490 ns after loop fell.
+the hold crossed the reference 27 to 109 ns after pad fell, and it forgot
+the own-level tone 51 to 487 ns after loop fell.
 
-Over these runs x lies between 1.30 dB (ff_hot, top code) and 3.78 dB
-(ss_cold, low code), 2.48 dB apart. The trip bench's eight mismatch
-samples spread the trip point by 0.92 to 1.29 dB at each corner (trip_error
-row, circuit of commit 5a2f7a1), so x over the corners and the samples is
-estimated at 0.84 to 4.37 dB, 3.53 dB wide and centred 2.6 dB into the
-window of 0 to 5.0 dB that the pad leaves at ss_cold. The estimate takes
-the middle of each corner's sample range as its nominal trip point, since
-the trip row runs samples only.
+Over these runs x lies between 1.26 dB (ff_hot, top code) and 3.79 dB
+(ss_cold, low code), 2.53 dB apart, inside the window of 0 to 5.07 dB that
+the pad leaves at ss_cold. The mismatch runs below give its spread over
+the samples at the two ends.
 
 The smallest gain error that the self-test catches follows from the
 margins. At each corner the table below gives, from the runs above, the
@@ -510,20 +510,20 @@ mismatch moves them by the trip point's spread.
      - Gain low by more than (dB)
      - Gain high by more than (dB)
    * - tt
-     - 2.82
-     - 2.54
+     - 2.79
+     - 2.58
    * - ss_hot
-     - 2.28
-     - 2.93
-   * - ff_cold
+     - 2.30
      - 2.97
-     - 2.67
+   * - ff_cold
+     - 2.93
+     - 2.72
    * - ss_cold
-     - 3.78
-     - 1.63
+     - 3.79
+     - 1.64
    * - ff_hot
-     - 1.52
-     - 4.10
+     - 1.55
+     - 4.14
 
 ``make selftest-mismatch`` runs the selftest bench with eight mismatch
 samples at the two ends of the margins, ss_cold (the weakened strobe) and
@@ -658,13 +658,23 @@ circuit of 5a2f7a1) returned pass_mask = 0, with the hold 66.8 to 67.1 mV
 under the reference at every absent and weakened strobe and 67.1 mV under
 it at every own-level strobe, so a detector that cannot see the tone fails
 every code. The sequencer's own bench (benches/logic/, Icarus, around a
-behavioural model of the analog side) ran its 249 checks with no failure
-at commit 53a08b4: every code passing, each code failing alone, a code one
-step too high or too low, the detector stuck at either level and the tone
-off (mask 0), test_enable dropped at six points of the sequence, user_code
-changed during the sequence and after done with the clock stopped, and
-a field instance with no clock and test_enable low from time zero, whose
-test, loop, pad, strobe and code pins are never unknown.
+behavioural model of the analog side) ran its 349 checks with no failure
+in the CI run of commit abbc9f6: every code passing, each code failing
+alone, a code one step too high or too low, the detector stuck at either
+level and the tone off (mask 0), test_enable dropped at six points of the
+sequence, user_code changed during the sequence and after done with the
+clock stopped, and a field instance with no clock and test_enable low from
+time zero, whose test, loop, pad, strobe and code pins are never unknown.
+A second elaboration runs seven of these cases with waits of 40, 70 and
+34 cycles, which overflow the 5-bit counter that the product's waits
+need, so that a counter sized for too few cycles fails the bench. Its
+model of the analog side takes the bounds of the waits' table above.
+
+A copy of the project with the ready wait cut to 12 cycles (the planted
+fault seq_short_wait applied by hand) gave pass_mask = 7 in the selftest
+bench at ss_cold, since the first strobe came before ready and read the
+cleared 'absent', and the bench then stopped on that strobe (commit
+737b7db, extracted core of layout 7185832).
 
 7 Model
 -------
@@ -847,18 +857,22 @@ The transconductors and the quad form the common-centroid core nip_core,
 drawn shape by shape by layout/core.py (gdstk). It measures 24.9 by 32.6 um
 (811.9 um2). Each transconductor pair is drawn as ABBA rows with dummies at
 the row ends, the quad as a cross-coupled array with a dummy at both ends
-of each row, and the ports xp and xn are labelled on metal 3. Every guard
+of each row, and the ports xp and xn are labelled on metal 3. The quad's
+second row has ifp with ifn and xp with xn exchanged, so that its end
+strips and dummies are on ifn and each IF node carries five drain strips
+(14.025 um2 of extracted drain and source area on each, against 21.450 and
+3.300 um2 before, layout commit 7185832), and the two switches of each pair
+share one centroid. Every guard
 ring is tied on metal 1 along its whole length. The LO buses leave the
 quad's ring on metal 2 with stubs of the opposite phase, so that each IF
 node couples equally to both LO phases, and the constructs drawn at a
 rule's limit take named constants from the kit's rules. On layout commit
-af5ed4e the core passed the kit's KLayout DRC deck and Magic's full rules
-and matched its schematic in LVS (12 devices, 10 ports, 186.5 fF of
-wiring) in ``signoff run signoff/core.toml``. Its extracted netlist
+7185832 the core passed the kit's KLayout DRC deck and Magic's full rules
+and matched its schematic in LVS in ``signoff run signoff/core.toml``. Its extracted netlist
 (capacitance only) is simulated in every full-circuit bench. The layout
 record (doc/layout.rst) gives the coupling of each IF and gate net to each
 LO net before and after these repairs, and the LO level at the RF pins on
-the extracted core, -120.7 dBm at tt against -77.9 dBm before (loleak
-bench). The plot below is made by ``make layout-png`` and committed.
+the extracted core, -120.07 dBm at tt on layout 7185832 against -77.9 dBm
+before the repairs (loleak bench). The plot below is made by ``make layout-png`` and committed.
 
 .. image:: core_layout.png

@@ -307,7 +307,13 @@ keeps the five findings of that review.
        bench's processor time measured alone before any figure is set, and
        CI printing its own processor time.
      - .ci/run (wall and processor time), the README's CI table
-     - @@R9@@
+     - In the CI run of abbc9f6 on a clean clone make check took 1673 s
+       and .ci/run 12,414 s of processor time on 8 cores, both
+       configurations SIGNOFF PASS. The iip3 bench runs at 20 ps (455 s a
+       run against 603 s at 10 ps, -10.679 against -10.701 dBm). The
+       benches measured alone at tt sum to 11,947 s, so the pending list
+       keeps the 20-minute target (about 9,600 s), and a 2-core machine
+       needs about 105 minutes.
    * - R10
      - Both quad rows ended in dummies tied to ifp, so ifp carried about
        15 um2 more drain diffusion than ifn, and the imbalance was not
@@ -451,7 +457,10 @@ what was done under it.
      - The processor-time figure is set from a table of each bench measured
        alone.
      - the README's CI table
-     - @@CPU5@@
+     - The README's CI table gives each bench's processor time a run at tt
+       with its runs in CI, 11,947 s in all against 12,414 s measured in
+       the CI run of abbc9f6. The cuts taken save about 120 s (the iip3
+       step); the start-up bench is unchanged.
 
 2 Departures from the plan's budgets
 ------------------------------------

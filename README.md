@@ -37,7 +37,7 @@ lets production test check each gain code without an RF probe.
 
 The circuit meets every row of the specification. The table lists the
 worst figure of each row over its corners and mismatch samples, from the CI
-run of commit 2176490 on a clean clone (`.ci/run`, whose `make check` ran
+run of commit abbc9f6 on a clean clone (`.ci/run`, whose `make check` ran
 `signoff run` on both configurations; `build/signoff/nipreuse/spec/table.md`).
 The drawn core `nip_core` is simulated extracted (capacitance only) in every
 bench that includes it, and every other block as schematic. signoff labels
@@ -51,46 +51,75 @@ row, the gain of each code, the self-test timing, the model and the curves.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.76 dB | tt | extracted core |
+| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.75 dB | tt | extracted core |
 | Loopback self-test (selftest) | = 7 | 7 | every corner | extracted core, sequencer RTL in co-simulation |
-| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
-| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
-| Gain step (gain_step) | 4.5 to 7.5 dB | 5.42 to 5.80 dB | ss_cold | extracted core |
-| IIP3 (iip3) | >= -20 dBm | -10.8 dBm | tt | extracted core |
-| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 6.1 mV | ss_hot | extracted core |
+| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.55 dB | ff_hot | extracted core |
+| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.55 dB | ff_hot | extracted core |
+| Gain step (gain_step) | 4.5 to 7.5 dB | 5.38 to 5.82 dB | ss_cold | extracted core |
+| IIP3 (iip3) | >= -20 dBm | -10.7 dBm | tt | extracted core |
+| IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 12.7 mV | ss_hot | extracted core |
 | Start-up (startup) | <= 2 us | 1.84 us | ff_hot | extracted core |
-| LO start-up (lo_startup) | <= 2 us | 0.77 us | ff_hot | extracted core |
+| LO start-up (lo_startup) | <= 2 us | 0.78 us | ff_hot | extracted core |
 | Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -0.70 to +1.25 dB | ss_hot, ff_cold | schematic (no core in the bench) |
 | Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.95 mA | ff process | extracted core |
 | CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.2 deg | ss_cold | extracted core |
-| Model against transistors (model_gain_error) | <= 1 dB | 0.53 dB | ff_cold | model and extracted core |
+| Model against transistors (model_gain_error) | <= 1 dB | 0.52 dB | ff_cold | model and extracted core |
 | DSB noise figure, stretch (model_nf_dsb) | <= 14 dB | 13.0 dB | ff_hot | model, estimate from .noise |
 | IIP3 of the model, stretch (model_iip3) | >= -15 dBm | -12.7 dBm | ss_cold | model |
-| Sequencer bench and reset test (logic_bench) | 0 failures | 0 of 249 checks | one run | RTL in Icarus |
+| Sequencer bench and reset test (logic_bench) | 0 failures | 0 of 349 checks | one run | RTL in Icarus |
 | Sequencer slack, slow and fast, 5% derate (logic_slack) | >= 0 ns | 0.11 ns | hold, fast | routed sequencer |
 | Sequencer routing and DRC (logic_route) | 0 | 0 | one run | routed sequencer |
 
 In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.02 at tt, the smallest quad switch margin beyond saturation, read from
-node voltages, was 0.27 V (ff_hot), and the IF common mode moved by at most
-3.9 mV across any measurement window. The five planted faults were caught:
-the swapped CMFB inputs (-87.2 dB) and the PMOS coupling capacitors tied to
-the opposite RF pins (10.21 dB) by function_typical, the sequencer that
-passes a code on either strobe (11 failed checks) and the one whose ready
-wait is cut to 12 cycles (41 failed checks) by logic_bench, and the crossed
-quad gates of the layout by LVS. The drawn core passed DRC in the kit's
-KLayout deck and in Magic's full rules and matched its schematic in LVS
-(12 devices, 10 ports, 811.9 um2, 186.5 fF of wiring). Both configurations
-ended in SIGNOFF PASS. The pending list keeps two targets of the project's
-own, neither of them a row of the specification, and the I/Q pair, which is
-not built yet.
+3.05 at tt, the smallest quad switch margin beyond saturation, read from
+node voltages, was 0.26 V (ff_hot), and the IF common mode moved by at most
+4.3 mV across any measurement window. The six planted faults were caught:
+the swapped CMFB inputs (-115.8 dB) and the PMOS coupling capacitors tied
+to the opposite RF pins (10.23 dB) by function_typical, the sequencer that
+passes a code on either strobe (15 failed checks), the one whose ready
+wait is cut to 12 cycles (41) and the one whose wait counter is sized from
+the ready wait alone (12) by logic_bench, and the crossed quad gates of
+the layout by LVS. The drawn core, with the quad's IF nodes balanced
+(layout 7185832), passed DRC in the kit's KLayout deck and in Magic's full
+rules and matched its schematic in LVS (12 devices, 10 ports, 811.9 um2,
+186.3 fF of wiring). Both configurations ended in SIGNOFF PASS. The
+pending list keeps three targets of the project's own, none of them a row
+of the specification, and the I/Q pair, which is not built yet.
+
+Every figure of the locked rows was compared with its value in a signoff
+run of commit a630425 on this machine, against the resolution that the
+processor-time review sets (gain and step 0.05 dB, IIP3 0.2 dB, offset
+0.5 mV, start-up 20 ns, trip 0.1 dB, supply 0.01 mA, phase margin
+0.5 deg, model error 0.05 dB, masks equal). That run's iip3 stopped at
+its time-out (design failure 6.13), so iip3 is compared with a run of
+2176490, whose circuit is the same (-10.784 dBm). Three rows moved by
+more, each explained below. The other 104 values stayed within it, iip3
+at the 20 ps step included (-10.679 dBm), and the stretch rows and the
+slack, for which the review gives no resolution, moved by under 0.001.
+
+- The IF offset's samples differ by up to 10 mV, because the balanced
+  layout exchanges the nodes of the quad's second row, so the same seeds
+  fall on other switch fingers. Without mismatch the offset at tt is
+  -0.012 mV against -0.015 mV before (layout record, section 3.1).
+- The LO start-up at ff_cold read 0.773 us against 0.746 us. Its bench
+  and every block in it are unchanged but for the core's layout.
+- The model's error at ss_cold rose from 0.08 to 0.18 dB at the top code
+  and fell from 0.08 to 0.02 dB at the middle one. The model's own gain
+  moved by 0.005 dB, and the one-run transistor gain
+  at a 40 ps step by 0.108 dB while the gain bench moved by 0.014 dB.
+  That run at a 20 ps step gave the same three code gains on both layouts
+  (24.633, 19.203 and 13.640 dB), so the move is the 40 ps run's step
+  error, about 0.05 dB either way, and not the circuit.
 
 The loopback self-test strobes each code three times: with the loop open
 (absent), with the loop closed through the attenuator's 5.0 to 5.5 dB pad
 (absent), and at its own level (present), so a code whose gain is a step
 too low or too high fails. The selftest bench returned pass_mask = 7 at the
-five corners and in eight mismatch samples at ss_cold, and `make coverage`
+five corners and in eight mismatch samples at ss_cold, but one of eight
+samples at ff_hot returned 0, a good part rejected (datasheet section 6,
+which estimates the share of such parts and names what would lower it; the
+pending list keeps it). `make coverage`
 caught all 25 single faults of the gain-code and loopback path (shunt
 switches, decode outputs, pass switches, taps, pad, preamp and comparator)
 at ss_cold and ff_hot, each with a mask other than 7 (circuit of commit
@@ -106,8 +135,9 @@ the transconductor's own series is far more linear. At commit 8f1d81c the
 model bench (model, core extracted) gave a transconductor IIP3 of
 +11.0 dBm at tt and +10.3 to +11.7 dBm over the corners, taken after the
 gate networks settle, and a model IIP3 of -11.6 dBm at tt from the quad's
-current. The iip3 bench reads -10.4 dBm at tt on the transistors
-(extracted core, in the CI run above and again at 8f1d81c). The 1.2 dB gap
+current. The iip3 bench read -10.4 dBm at tt on the transistors at
+8f1d81c (extracted core), and -10.68 dBm in the CI run above; design
+failure 6.15 traces the move, most of which was solver error. The 1.2 dB gap
 lies on the quad's input side, because the iip3 bench at the low code,
 with 11.6 dB less differential IF swing, read -10.58 dBm at tt at
 8f1d81c, only 0.18 dB from the top code (datasheet, section 7).
@@ -130,32 +160,55 @@ recorded attempts (design failure 1.12).
 
 ## CI time
 
-The whole of `.ci/run` took 1719 s of wall time on 8 cores in the run
-above (clean clone of 2176490, `env HOME= CI=true bash .ci/run`, nothing
-else running), against the aim of 30 minutes and the project's own target
-of 20 minutes, which the pending list keeps. The run before the third
-strobe took 1371 s (ae7aeef). The selftest bench now runs 9 us instead of
-7.3 us, the model's transconductor harmonics are read from 140 ns, and the
-planted ready-wait fault adds one logic run. signoff takes the rows in the
-order of the locked limits file, which lists the start-up rows first. The
-processor time of one run of each bench is listed below, as measured with
-`signoff sim` while working on the typical corner unless another is named,
-with other work on the machine.
+`make check` took 1673 s of wall time and the whole of `.ci/run` 12,414 s
+of processor time on 8 cores (clean clone of abbc9f6, `env HOME= CI=true bash .ci/run`
+with the design documents beside it and nothing else running), against
+the aim of 30 minutes and the project's own target of 20 minutes, which the
+pending list keeps. `.ci/run` prints both, the processor time from the
+shell's `times` of every finished child. The clean-clone run of a630425
+took 1836 s for `make check` and about 13,600 s of processor time. Since
+then the iip3 bench runs at a 20 ps step (455 s a run against 603 s at
+10 ps), and the logic bench has a second elaboration and a third planted
+fault. The waits of the selftest bench were kept (design failure 6.12).
 
-| Bench | Runs in CI | Simulated time | CPU time a run |
-|---|---|---|---|
-| startup | 5 | 13 us at 50 ps | 634 s (tt) |
-| selftest | 5 | 9 us at 100 ps, with the sequencer in co-simulation | not measured alone at 9 us; at 7.3 us 379 s (ss_cold), 386 s (ff_hot), 553 s (ff_cold) |
-| iip3 | 1 | 3 x 0.95 us at 10 ps | 609 s |
-| model | 5 | 1.95 us at 40 ps, block .ac, .noise and transients of 205 ns | 200 to 262 s, with other work on the machine |
-| step | 5 | 1.95 us at 40 ps, the code stepped down in one run | 114 s |
-| gain | 5, 3 more in `signoff/core.toml`, 2 more for the circuit faults | 0.95 us at 40 ps | 62 s |
-| flow | 1 | ORFS on sky130hd, one thread | 93 s |
-| trip | 40 | 6 x 2.8 us at 2 ns | 10 s |
-| offset | 40 | 0.65 us at 50 ps | 43 s |
-| idd | 3 | 0.67 us at 50 ps | 48 s (ss_hot) |
-| cmfb | 5 | .ac, 4 runs | 3 s |
-| logic | 1, and 1 for each of the two logic faults | Icarus | 1 s |
+The table below gives the processor time of one run of each bench at tt,
+measured alone with `/usr/bin/time` around `signoff sim signoff/nipreuse.toml
+BENCH --corner tt` (nominal, no mismatch), at most four runs at a time on
+8 cores with nothing else running (commits 737b7db to abbc9f6, whose
+benches and circuit are those of the CI run, extracted core). A second run of the start-up, step and model benches with other
+simulations on the machine read 654 s, 168 s and 291 s, so a figure is good
+to about 10%. The runs in CI are those of both configurations and the
+planted faults.
+
+| Bench | Runs in CI | Simulated time | Processor time a run (s) | In CI (s) |
+|---|---|---|---|---|
+| startup | 5 | 13 us at 50 ps | 696 | 3480 |
+| selftest | 5 | 9 us at 100 ps, with the sequencer in co-simulation | 577 | 2887 |
+| offset | 40 | 0.65 us at 50 ps | 41 | 1650 |
+| model | 5 | 1.95 us at 40 ps, block .ac, .noise and transients of up to 225 ns | 262 | 1309 |
+| gain | 5, 3 more in `signoff/core.toml`, 2 more for the circuit faults | 0.95 us at 40 ps | 72 | 716 |
+| step | 5 | 1.95 us at 40 ps, the code stepped down in one run | 140 | 702 |
+| iip3 | 1 | 3 x 0.95 us at 20 ps | 455 | 455 |
+| trip | 40 | 6 x 2.8 us at 2 ns | 11 | 448 |
+| idd | 3 | 0.67 us at 50 ps | 57 | 171 |
+| flow | 1 | ORFS on sky130hd, one thread | 93 | 93 |
+| cmfb | 5 | .ac, 4 runs | 6 | 31 |
+| logic | 1, and 1 for each of the three logic faults | Icarus, two elaborations | 1 | 5 |
+| Sum | | | | 11,947 |
+
+The sum at tt is 96% of the processor time that CI measured. The other
+corners run slower (the selftest bench took 380 to 550 s at 7.3 us over the
+corners), and signoff's drawing, extraction, DRC and LVS of the core and
+the Python steps add the rest. The start-up and selftest benches are 53% of
+the sum. The start-up deck's 13 us and 50 ps are fixed by its definition
+and design failure 6.1, and the selftest bench's waits by the margins of
+its strobes (design review, section 1.4), so the sum supports about
+12,500 s of processor time for CI as it stands, about 28 minutes
+of wall time on 8 cores and about 105 minutes on 2. A 2-core machine
+runs about twice as many runs as cores with both configurations side by
+side, so each bench's time-out is about three times its processor time a
+run (design failure 6.13). The 20-minute target needs about 9,600 s, which
+the table does not support.
 
 ## Use
 
@@ -178,7 +231,7 @@ Other targets are listed in the table below. None of them runs in CI.
 | `make selftest` | Runs the selftest bench at the five corners. |
 | `make selftest-toneoff` | Runs the selftest bench at tt with the tester tone off, and fails unless pass_mask is 0. |
 | `make logic`, `make flow` | Run the sequencer's Icarus bench and its OpenROAD flow, as the logic and flow benches do. |
-| `make selftest-mismatch` | Runs the selftest bench at ss_cold with the trip bench's eight mismatch seeds. |
+| `make selftest-mismatch` | Runs the selftest bench with eight mismatch samples at ss_cold and ff_hot, and fails unless every run's own log gives pass_mask = 7. |
 | `make coverage` | Applies each single fault of `tests/coverage/` (gain-code and loopback path) to a copy and runs the selftest bench at ss_cold and ff_hot, recorded in `doc/coverage.rst`. `python3 tests/coverage/generate.py` writes the patches from the circuit. |
 | `make loleak` | Runs the LO leakage bench at tt: the LO level at the RF pins on the extracted core. |
 | `make cmstep` | Runs the common-mode step bench at the five corners. |
@@ -203,7 +256,7 @@ The project needs these tools on the machine:
 |---|---|
 | `spice/` | One subcircuit a block, and the top `nipreuse.sp` |
 | `rtl/` | The self-test sequencer in SystemVerilog |
-| `layout/` | The gdstk script that draws `nip_core`, and the script of its plot |
+| `layout/` | The gdstk script that draws `nip_core`, the script of its plot, and the scripts that read the extracted core's IF-to-LO coupling and inner nodes |
 | `benches/` | One ngspice deck a bench, the shared circuit and harness, and `post.py`, which computes figures from the raw files |
 | `benches/blocks/` | Block testbenches of the bias and the LO buffer |
 | `benches/model/` | Block benches of the model and its one-run transistor gain |
