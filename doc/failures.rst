@@ -319,6 +319,12 @@ detector and the attenuator on the schematic.
    samples 1.26 to 1.85 dB. Nothing in the circuit was changed for it: the
    share of good parts that the test rejects, and what would lower it, are
    recorded in the datasheet (section 6), and the pending list keeps it.
+   A first attempt is worked out but not run: a pad shunt of two units in
+   place of 2.33 (about 0.67 dB more loss into the strings' load) with the
+   taps raised by 0.6 dB keeps every weakened margin and the one-step-high
+   catch, lifts every own-level margin by 0.6 dB (this sample to about
+   +0.4 dB), and leaves the one-step-low catch at ss_cold 0.34 dB in the
+   worst sample instead of 0.94 dB.
 
 5 Layout
 --------
