@@ -313,7 +313,8 @@ keeps the five findings of that review.
        run against 603 s at 10 ps, -10.679 against -10.701 dBm). The
        benches measured alone at tt sum to 11,947 s, so the pending list
        keeps the 20-minute target (about 9,600 s), and a 2-core machine
-       needs about 105 minutes.
+       needs about 105 minutes. A second clean-clone run, of 61ddb4c, took
+       1737 s and 12,785 s with every figure unchanged.
    * - R10
      - Both quad rows ended in dummies tied to ifp, so ifp carried about
        15 um2 more drain diffusion than ifn, and the imbalance was not

@@ -165,7 +165,10 @@ of processor time on 8 cores (clean clone of abbc9f6, `env HOME= CI=true bash .c
 with the design documents beside it and nothing else running), against
 the aim of 30 minutes and the project's own target of 20 minutes, which the
 pending list keeps. `.ci/run` prints both, the processor time from the
-shell's `times` of every finished child. The clean-clone run of a630425
+shell's `times` of every finished child. A second clean-clone run, of
+61ddb4c, whose only change to what CI runs is the logic harness's port
+list, gave every figure to the printed digit again in 1737 s and 12,785 s,
+so the times vary by about 4% from run to run. The clean-clone run of a630425
 took 1836 s for `make check` and about 13,600 s of processor time. Since
 then the iip3 bench runs at a 20 ps step (455 s a run against 603 s at
 10 ps), and the logic bench has a second elaboration and a third planted
