@@ -649,7 +649,8 @@ stuck at either level, each code's pass switches stuck open, each tap
 open, the pad stuck either way, the preamp dead and each comparator input
 cut off. Every fault gave a mask other than 7 at both corners, so none
 escaped. The coverage record (doc/coverage.rst) gives the mask of each
-fault and corner. A fault that moves a gain by a whole step, such as a
+fault and corner. The coverage run was not repeated on the balanced quad
+layout of commit 7185832. A fault that moves a gain by a whole step, such as a
 shunt switch stuck open or closed, is caught at both corners, and a
 smaller gain error is caught beyond the margins in the table above.
 

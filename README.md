@@ -123,7 +123,9 @@ pending list keeps it). `make coverage`
 caught all 25 single faults of the gain-code and loopback path (shunt
 switches, decode outputs, pass switches, taps, pad, preamp and comparator)
 at ss_cold and ff_hot, each with a mask other than 7 (circuit of commit
-5a2f7a1, extracted core; datasheet section 6 and `doc/coverage.rst`). The
+5a2f7a1, extracted core; datasheet section 6 and `doc/coverage.rst`). It
+was not run again on the balanced quad layout of 7185832, although every
+patch still applies. The
 sequencer holds its test pins low and passes user_code straight to the gain
 pins while test_enable is low, as it is in the field with no tester clock.
 
