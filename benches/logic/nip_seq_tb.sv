@@ -14,7 +14,7 @@ module nip_seq_tb;
 
     // The product's waits on the tester, a part in the field, and long
     // waits on the tester, whose sequence of 39.6 us gets 48 us as the
-    // product's 8.2 us gets 10 us
+    // product's 8.4 us gets 10 us
     nip_seq_harness #(.CLOCK_NS(CLOCK_NS))                tester (.clock(clock));
     nip_seq_harness #(.FIELD(1'b1), .CLOCK_NS(CLOCK_NS)) field  (.clock(clock));
     nip_seq_harness #(.LONG_WAITS(1'b1), .SEQUENCE_CYCLES(480), .CLOCK_NS(CLOCK_NS))
