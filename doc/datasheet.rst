@@ -639,7 +639,10 @@ at ff_hot. The levers are listed below with what each would give.
   would hand each end up to half of that.
 
 No lever has been applied, and the pending list keeps the false-reject
-share.
+share. One attempt, a pad 0.6 dB stronger with the taps 0.6 dB higher, was
+run on a copy and not landed (design failures, section 4.18): it gave a
+mask of 7 in all 18 runs and about 0.04% at ff_hot, but still about 2.1%
+at ss_cold, and its coverage run was not repeated.
 
 ``make coverage`` applied 25 single faults of the gain-code and loopback
 path one at a time to copies of the project and ran the selftest bench at

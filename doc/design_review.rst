@@ -388,7 +388,10 @@ keeps the five findings of that review.
        least weakened margin at ss_cold was 0.42 dB and the least
        own-level margin at ff_hot about -0.19 dB. A normal fit estimates
        3.0% of good parts failing at ss_cold and 2.0% at ff_hot, against
-       0.1%. No lever is applied yet, and the pending list keeps it.
+       0.1%. No lever is applied yet, and the pending list keeps it. One
+       attempt on a copy (design failure 4.18) gave 18 masks of 7 and about
+       0.04% at ff_hot and 2.1% at ss_cold, and was not landed without a
+       coverage run.
 
 1.4 Review of the processor-time cuts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -319,12 +319,21 @@ detector and the attenuator on the schematic.
    samples 1.26 to 1.85 dB. Nothing in the circuit was changed for it: the
    share of good parts that the test rejects, and what would lower it, are
    recorded in the datasheet (section 6), and the pending list keeps it.
-   A first attempt is worked out but not run: a pad shunt of two units in
-   place of 2.33 (about 0.67 dB more loss into the strings' load) with the
-   taps raised by 0.6 dB keeps every weakened margin and the one-step-high
-   catch, lifts every own-level margin by 0.6 dB (this sample to about
-   +0.4 dB), and leaves the one-step-low catch at ss_cold 0.34 dB in the
-   worst sample instead of 0.94 dB.
+   Attempt 1, run on an uncommitted copy of commit a299d25 and not
+   landed: the pad's shunt cut from 2.33 to two units and the tap strings
+   to 1412, 3179 and 6392 ohm (the own level 0.6 dB higher). The pad then
+   lost 5.64 to 5.69 dB at ss_cold and 5.90 to 6.14 dB at ff_hot, and
+   make selftest-mismatch gave pass_mask = 7 in all 18 runs. The least
+   own-level margin at ff_hot was 0.93 dB (samples' mean 1.86 dB, standard
+   deviation 0.55 dB, an estimated 0.04% of good parts rejected), and the
+   least weakened margin at ss_cold 0.40 dB (mean 1.30 dB, 0.64 dB, about
+   2.1%). The attenuator's devices shift the mismatch draws of the blocks
+   after it, so these samples are other parts than those above. It was not
+   landed, because the coverage run was not repeated on it, the pad's loss
+   now differs by 0.25 dB between codes at ff_hot against 0.1 dB, a
+   one-step-high code at ff_hot is caught only where x exceeds 0.51 dB, and
+   the one-step-low catch at ss_cold keeps 0.44 dB in the worst sample
+   (x of 5.21 dB at the middle code against a 5.65 dB step).
 
 5 Layout
 --------
