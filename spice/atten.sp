@@ -11,15 +11,17 @@
 *   V_k = V_S x R_T / (R_S + R_H + R_BY + R_k + R_ON + R_T),   2 V_k = A / G_k,
 * with V_S = 200 mV (open circuit), R_S = R_T = 50 ohm, R_H = 340 ohm,
 * R_BY = 22 ohm of closed bypass and R_ON = 48 ohm. V_k is the level at each
-* RF pin, which the code's gain G_k turns into A = 38 mV at the IF pins at
-* tt. A was set with the selftest bench so that the own-level strobe at
-* ff_hot and the weakened strobe at ss_cold, the two ends of the loopback
-* level's spread, keep about equal margins in dB. The entries follow each
+* RF pin, which the code's gain G_k turns into A = 41 mV at the IF pins at
+* tt. A was first set with the selftest bench so that the own-level strobe
+* at ff_hot and the weakened strobe at ss_cold, the two ends of the
+* loopback level's spread, kept about equal margins in dB (38 mV), then
+* raised by 0.6 dB with the pad, which the mismatch samples at ff_hot need
+* (design failures, section 4.18). The entries follow each
 * code's own gain at tt, not steps of exactly 6 dB, so that the three codes
 * land on one level.
-.param string0 = 1550
-.param string1 = 3443
-.param string2 = 6886
+.param string0 = 1412
+.param string1 = 3179
+.param string2 = 6392
 
 * Resistor unit
 * Head and pad are built from one res_high_po unit, 4 x 1.73 um (about
@@ -30,9 +32,11 @@
 .param unit_l = 1.73
 
 * Head, 1.5 units a side
-* With the tester's 50 ohm it sets the pad's source impedance near the pad's
-* image impedance, so the strings see the same source in both pad states
-* and the pad takes the same loss at every code.
+* With the tester's 50 ohm it sets the pad's source impedance (1.72 units)
+* within 15% of the pad's image impedance, so the strings see nearly the
+* same source in both pad states and the pad's loss differs by at most
+* 0.11 dB between the codes (atten_block bench at tt, ss_cold and ff_hot,
+* schematic).
 xhead_p1 tp     head_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ one unit
 xhead_p2 head_p pad_in_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l} $ half unit, two in parallel
 xhead_p3 head_p pad_in_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
@@ -40,12 +44,15 @@ xhead_n1 tn     head_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xhead_n2 head_n pad_in_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xhead_n3 head_n pad_in_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 
-* Pad, tee of 5.4 dB
-* Series arms of half a unit and a shunt of 2.33 units a side give an image
-* impedance of 1.61 units (about 360 ohm) and a loss of 5.6 dB in resistance.
-* The nodes' capacitance takes 0.2 to 0.5 dB of that at 905 MHz, which leaves
-* 5.0 to 5.5 dB over the corners, within the smallest gain step. With pad low
-* the bypass shorts the series arms and the shunt is open.
+* Pad, tee of 5.8 dB
+* Series arms of half a unit and a shunt of 2 units a side give an image
+* impedance of 1.5 units (about 340 ohm) and a loss of 6.0 dB in resistance.
+* The nodes' capacitance takes 0.1 to 0.4 dB of that at 905 MHz, which
+* leaves 5.6 to 6.1 dB over the corners: above the 5.1 dB that the weakened
+* strobe needs at ss_cold, and below the smallest step plus the least
+* own-level margin at ff_hot (5.63 + 0.93 dB), so that a code one step high
+* is still caught there. With pad low the bypass shorts the series arms and
+* the shunt is open.
 xarm1_p1 pad_in_p  pad_mid_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ half unit
 xarm1_p2 pad_in_p  pad_mid_p vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xarm2_p1 pad_mid_p string_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ half unit
@@ -54,21 +61,15 @@ xarm1_n1 pad_in_n  pad_mid_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xarm1_n2 pad_in_n  pad_mid_n vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xarm2_n1 pad_mid_n string_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xarm2_n2 pad_mid_n string_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_p1 pad_mid_p shunt_p1 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ 2.33 units
-xshunt_p2 shunt_p1  shunt_p2 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_p3 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_p4 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_p5 shunt_p2  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_p1 pad_mid_p shunt_p1 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}  $ 2 units
+xshunt_p2 shunt_p1  shunt_p  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 xshunt_n1 pad_mid_n shunt_n1 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_n2 shunt_n1  shunt_n2 vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_n3 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_n4 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
-xshunt_n5 shunt_n2  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
+xshunt_n2 shunt_n1  shunt_n  vss sky130_fd_pr__res_high_po w={unit_w} l={unit_l}
 
 * Pad switches
 * The shunt switch sits at the differential midpoint, at 0 V, so it sees
-* the full gate drive. Its 24 ohm adds 2% to the shunt.
-xshunt_switch shunt_p pad_on  shunt_n  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ 24 ohm against 1.05 kohm of shunt
+* the full gate drive. Its 24 ohm adds 2.7% to the shunt.
+xshunt_switch shunt_p pad_on  shunt_n  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ 24 ohm against 900 ohm of shunt
 xbypass_p     pad_in_p pad_b  string_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ 24 ohm across 225, so the source differs by 22 ohm between the pad states
 xbypass_n     pad_in_n pad_b  string_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9   $ as xbypass_p
 
