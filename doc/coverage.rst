@@ -23,14 +23,17 @@ not caught.
 2 Results
 ---------
 
-The table below gives pass_mask for each fault and corner. The runs used
-the circuit of commit 5a2f7a1 and the sequencer of commit ef58316. Twenty
-faults ran on the trees of commits c974ec4 to f83de92, which differ from
-it only in documents, comments and the selftest bench's margin figures.
-Five faults (preamp_dead, sel0b_stuck1, select0_stuck1, select1_stuck1 and
-shunt0_open) had stopped at one or both corners on the bench's margin
-estimate after printing their masks (design failure 6.11) and were run
-again at commit 0b398c5; the table gives the masks of that run.
+The table below gives pass_mask for each fault and corner, from the run
+of commit d7a9a3d (``make coverage``, four faults at a time): the
+attenuator with the pad of 5.6 to 6.1 dB and the taps 0.6 dB higher
+(design failures, section 4.18), the balanced quad layout 7185832
+extracted, and the sequencer and waits of that commit. The patches were
+written again from that circuit by tests/coverage/generate.py; only their
+line numbers moved. Against the earlier run (circuit of commit 5a2f7a1,
+the pad of 5.0 to 5.5 dB), two masks changed, both at ff_hot:
+shunt1_closed and sel1b_stuck0 gave 3 where they gave 2: the low code,
+after the faulty top and middle codes, now passes there. Why it failed in
+the earlier run was not examined. Every other mask is as it was.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +50,7 @@ again at commit 0b398c5; the table gives the masks of that run.
    * - shunt1_closed
      - The middle-code shunt switch is always closed, so the top code has the middle code's gain
      - 3
-     - 2
+     - 3
    * - shunt0_open
      - The low-code shunt switch never closes, so code 0 has the middle code's gain
      - 6
@@ -67,7 +70,7 @@ again at commit 0b398c5; the table gives the masks of that run.
    * - sel1b_stuck0
      - The quad's middle-code select is stuck low, so its shunt is closed at every code
      - 3
-     - 2
+     - 3
    * - sel1b_stuck1
      - The quad's middle-code select is stuck high, so code 1 keeps the top code's load
      - 4

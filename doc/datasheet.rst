@@ -299,11 +299,13 @@ In the loopback self-test the tester drives tp and tn with a differential
 runs, and the RF pins are left open. With test = 1 the detector is powered,
 and with loop = 1 the attenuator closes the pass switch of the selected
 code. The tone reaches the taps through a head of 340 ohm and a switched
-pad. With pad = 1 the pad weakens the tone by 5.0 to 5.5 dB, less than the
-smallest gain step (5.42 dB at ss_cold), and because the head and pad are
-built from one resistor unit the pad takes the same loss at every code
-within 0.1 dB. Each tap is chosen so that the IF is about 38 mV peak
-differential at tt at the code's own gain.
+pad. With pad = 1 the pad weakens the tone by 5.6 to 6.1 dB over the
+corners (selftest bench with mismatch at ss_cold and ff_hot), and because
+the head and pad are built from one resistor unit the pad's loss differs
+by at most 0.11 dB between the codes (atten_block bench at tt, ss_cold and
+ff_hot, schematic: 5.86 to 5.91, 5.76 to 5.79 and 5.93 to 6.04 dB). Each
+tap is chosen so that the IF is about 41 mV peak differential at tt at the
+code's own gain.
 
 Each code is strobed three times, in the order absent, weakened and own
 level. Let x be the loop-closed IF over the detector's trip point in dB,
@@ -311,9 +313,11 @@ and p the pad's loss. A good part reads absent with the loop open, absent
 with the pad in (x < p) and present at its own level (x > 0). A code whose
 gain is low by more than x fails its own-level strobe, and a code whose
 gain is high by more than p - x trips at its weakened strobe and fails.
-A code one step too low or too high is therefore caught while 0 < x < p
-and p is below the step, which holds when the spread of x is centred in
-that window. A detector stuck at either level fails every code.
+A code one step s too low is therefore caught while x < s, and one step
+too high while p - s < x, so the window for x is the larger of 0 and
+p - s up to the smaller of p and s; the spread of x over the corners and
+samples must lie inside it. A detector stuck at either level fails every
+code.
 
 The sequencer nip_seq (rtl/nip_seq.sv) runs the test from the tester's
 10 MHz clock. While test_enable is low, as in the field where it is tied
@@ -529,8 +533,9 @@ mismatch moves them by the trip point's spread.
 samples at the two ends of the margins, ss_cold (the weakened strobe) and
 ff_hot (the own-level strobe). The table below gives, for each sample, the
 mask and the least margin of each kind over the three codes in dB, which
-are estimates as above (commit fb8e113, waits of 20, 14 and 4 cycles,
-extracted core of layout 7185832). The run ended with 17 of 18 masks at 7.
+are estimates as above (circuit of commit d7a9a3d, run on a copy of
+a299d25 that carried the same attenuator, waits of 20, 14 and 4 cycles,
+extracted core of layout 7185832). The run ended with 18 of 18 masks at 7.
 
 .. list-table::
    :header-rows: 1
@@ -544,116 +549,120 @@ extracted core of layout 7185832). The run ended with 17 of 18 masks at 7.
      - ff_hot own level (dB)
    * - nominal
      - 7
-     - 1.28
-     - 3.45
+     - 1.24
+     - 4.08
      - 7
-     - 1.26
+     - 2.09
    * - 1
      - 7
-     - 1.46
-     - 3.21
-     - 7
-     - 1.38
-   * - 2
-     - 7
-     - 0.64
-     - 3.84
-     - 7
-     - 1.54
-   * - 3
+     - 1.71
+     - 3.68
      - 7
      - 1.64
-     - 3.27
-     - 7
-     - 1.30
-   * - 4
-     - 7
-     - 1.76
-     - 2.98
-     - 7
-     - 1.26
-   * - 5
+   * - 2
      - 7
      - 0.94
-     - 3.46
+     - 4.18
      - 7
-     - 1.51
+     - 1.86
+   * - 3
+     - 7
+     - 1.89
+     - 3.70
+     - 7
+     - 1.74
+   * - 4
+     - 7
+     - 2.07
+     - 3.38
+     - 7
+     - 1.47
+   * - 5
+     - 7
+     - 0.40
+     - 4.62
+     - 7
+     - 2.71
    * - 6
      - 7
-     - 0.68
-     - 3.84
+     - 1.03
+     - 4.14
      - 7
-     - 1.68
+     - 2.17
    * - 7
      - 7
-     - 2.30
-     - 1.36
-     - 0
-     - about -0.19
+     - 1.78
+     - 2.50
+     - 7
+     - 0.93
    * - 8
      - 7
-     - 0.42
-     - 4.04
+     - 0.57
+     - 4.44
      - 7
-     - 1.85
+     - 2.34
 
-Sample 7 at ff_hot is a good part that the test rejects (design failures,
-section 4.18). Its top code read absent at its own level with the hold
-2.6 mV under the reference, and its other two codes stood 0.5 and 0.8 mV
-over it, within the comparator's offset. Its margin in the table is
-estimated from the two loop-closed strobes of the top code. The weakened
-margins at ff_hot were 3.21 dB or more, and the own-level margins at
-ss_cold 1.36 dB or more. The detector was ready 1.37 to 1.63 us after test
-at ss_cold and 0.47 to 0.53 us at ff_hot.
+The attenuator's devices come before the blocks after it in the netlist,
+so the same seeds draw other mismatch for those blocks than in the run of
+commit fb8e113, in which sample 7 at ff_hot read 0 with the earlier pad
+and taps (design failures, section 4.18); these samples are other parts.
+The weakened margins at ff_hot were 2.78 dB or more, and the own-level
+margins at ss_cold 2.50 dB or more. The pad lost 5.64 to 5.69 dB at
+ss_cold and 5.90 to 6.14 dB at ff_hot in these runs (estimates from the
+two loop-closed strobes). The detector was ready 1.29 to 1.62 us after
+test at ss_cold and 0.46 to 0.53 us at ff_hot.
+
+The same runs bound the one-step catches. At ff_hot a code one step high
+is caught while x exceeds p - s, at most 6.14 - 5.63 = 0.51 dB, and the
+least x there was 0.93 dB. At ss_cold a code one step low is caught while
+x stays under its step, and the largest x there, 5.21 dB at the middle
+code of sample 8, was 0.44 dB under that code's 5.65 dB step.
 
 A normal fit to the eight samples' least margins estimates the share of
-good parts that fail. At ss_cold the weakened margin has a mean of 1.23 dB
-and a standard deviation of 0.66 dB, so about 3.0% of good parts would
+good parts that fail. At ss_cold the weakened margin has a mean of 1.30 dB
+and a standard deviation of 0.64 dB, so about 2.1% of good parts would
 trip at a weakened strobe. At ff_hot the own-level margin has a mean of
-1.29 dB and a standard deviation of 0.63 dB, so about 2.0% would read
-absent at their own level. Both are far above 0.1%, which needs each mean
-to be 3.09 standard deviations, 0.80 dB more at ss_cold and 0.66 dB more
-at ff_hot. The levers are listed below with what each would give.
+1.86 dB and a standard deviation of 0.55 dB, so about 0.04% would read
+absent at their own level. The ss_cold end stays far above 0.1%, which
+needs its mean to be 3.09 standard deviations, 0.68 dB more. The levers
+are listed below with what each would give.
 
-- The pad's loss. Every weakened margin grows with the pad's loss, which
-  is 5.07 to 5.10 dB at ss_cold. A code one step high is still caught
-  while the loss stays below the step plus x, and at ss_cold the smallest
-  step is 5.42 dB and the least x over the samples 1.36 dB, so the loss
-  could rise to 6.78 dB there. 0.8 dB more (about 5.9 dB) would bring the
-  ss_cold end to 0.1%. The pad loses 0.3 dB more at ff_hot (5.33 to
-  5.39 dB), where the smallest step is 5.63 dB, so the same rise leaves a
-  one-step-high code caught only where x exceeds 0.5 dB at ff_hot.
-- The loopback level. The taps set x at every corner alike: 0.66 dB more
-  would bring the ff_hot end to 0.1% and take 0.66 dB from every weakened
-  margin, so it needs the pad to rise by 1.46 dB in all, beyond what
-  ff_hot allows for the one-step-high catch.
-- The spread of x over the samples. Its standard deviation is 0.63 to
-  0.66 dB at both ends, against 0.37 dB for the trip point alone in the
+- The pad's loss. Every weakened margin grows with the pad's loss. 0.68 dB
+  more at ss_cold would bring that end to 0.1%, but the pad would then lose
+  about 6.8 dB at ff_hot, where a one-step-high code is caught only while
+  x exceeds p - s, 1.2 dB, and the least x there is 0.93 dB. The pad has
+  no room left for the ss_cold end alone.
+- The loopback level. The taps set x at every corner alike, and the ff_hot
+  end keeps only 0.16 dB above its 0.1% point (1.86 - 3.09 x 0.55 dB).
+  Lowering the level by that much would bring the ss_cold end to about
+  1.1%, so the level alone cannot reach 0.1% at both ends.
+- The spread of x over the samples. Its standard deviation is 0.55 to
+  0.64 dB at the two ends, against 0.37 dB for the trip point alone in the
   trip bench, so the loopback path's own mismatch adds about as much as the
-  detector. At today's centring, 0.1% at both ends needs 0.40 dB, a cut of
-  about 40%.
+  detector. At this centring, 0.1% at ss_cold needs 0.42 dB, a cut of
+  about a third.
 - The gain's spread over the corners. The conversion gain runs from
   22.57 dB (ff_hot) to 24.65 dB (ss_cold), and x of the nominal part from
-  1.26 to 3.79 dB, 2.5 dB of the 5.1 dB window that the pad leaves. A
-  loopback level or trip point that followed the gain over the corners
-  would hand each end up to half of that.
+  2.09 dB (ff_hot, top code) to 4.40 dB (ss_cold, low code), about 2.3 dB
+  of the window. A loopback level or trip point that followed the gain over
+  the corners would hand each end up to half of that, which is the lever
+  that can bring both ends to 0.1%.
 
-No lever has been applied, and the pending list keeps the false-reject
-share. One attempt, a pad 0.6 dB stronger with the taps 0.6 dB higher, was
-run on a copy and not landed (design failures, section 4.18): it gave a
-mask of 7 in all 18 runs and about 0.04% at ff_hot, but still about 2.1%
-at ss_cold, and its coverage run was not repeated.
+One lever was applied (design failures, section 4.18, attempt 1): the pad
+0.6 dB stronger and the taps 0.6 dB higher, which moved the ff_hot end from
+about 2.0% to 0.04% and left the ss_cold end at about 2.1% against 3.0%
+before. The pending list keeps the ss_cold figure.
 
 ``make coverage`` applied 25 single faults of the gain-code and loopback
 path one at a time to copies of the project and ran the selftest bench at
-ss_cold and ff_hot (circuit of commit 5a2f7a1): each gain shunt switch
+ss_cold and ff_hot (circuit of commit d7a9a3d, extracted core of layout
+7185832): each gain shunt switch
 stuck open and closed, each decode output of the quad and the attenuator
 stuck at either level, each code's pass switches stuck open, each tap
 open, the pad stuck either way, the preamp dead and each comparator input
 cut off. Every fault gave a mask other than 7 at both corners, so none
 escaped. The coverage record (doc/coverage.rst) gives the mask of each
-fault and corner. The coverage run was not repeated on the balanced quad
-layout of commit 7185832. A fault that moves a gain by a whole step, such as a
+fault and corner. A fault that moves a gain by a whole step, such as a
 shunt switch stuck open or closed, is caught at both corners, and a
 smaller gain error is caught beyond the margins in the table above.
 

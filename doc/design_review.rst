@@ -198,7 +198,8 @@ findings of that review in the same form.
      - A switched pad ahead of the taps weakens the tone by 5.0 to 5.5 dB,
        and each code gets a third strobe with the pad in, which must read
        absent. The strobes run absent, weakened, own level. The taps put
-       about 38 mV on the IF at tt, and the detector's preamp pair (four
+       about 38 mV on the IF at tt (since commit d7a9a3d, under R13, a pad
+       of 5.6 to 6.1 dB and about 41 mV), and the detector's preamp pair (four
        times the area) and comparator pair (twice) cut the trip point's
        spread with mismatch from a sigma of 0.6 dB to 0.4 dB.
      - selftest bench at every corner (selftest row, margins of each kind
@@ -386,12 +387,17 @@ keeps the five findings of that review.
      - At commit fb8e113 (extracted core of layout 7185832) 17 of 18
        masks were 7. Sample 7 at ff_hot gave 0 (design failure 4.18). The
        least weakened margin at ss_cold was 0.42 dB and the least
-       own-level margin at ff_hot about -0.19 dB. A normal fit estimates
-       3.0% of good parts failing at ss_cold and 2.0% at ff_hot, against
-       0.1%. No lever is applied yet, and the pending list keeps it. One
-       attempt on a copy (design failure 4.18) gave 18 masks of 7 and about
-       0.04% at ff_hot and 2.1% at ss_cold, and was not landed without a
-       coverage run.
+       own-level margin at ff_hot about -0.19 dB, and a normal fit
+       estimated 3.0% of good parts failing at ss_cold and 2.0% at ff_hot,
+       against 0.1%. Commit d7a9a3d made the pad 0.6 dB stronger and the
+       taps 0.6 dB higher (design failure 4.18, attempt 1). Its circuit
+       gave 18 masks of 7 in make selftest-mismatch, a least weakened
+       margin of 0.40 dB at ss_cold and a least own-level margin of
+       0.93 dB at ff_hot, about 2.1% and 0.04% of good parts failing; the
+       pending list keeps the ss_cold figure, and the datasheet (section 6)
+       names the levers with numbers. make coverage on the same circuit
+       caught all 25 single faults at ss_cold and ff_hot (coverage
+       record).
 
 1.4 Review of the processor-time cuts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

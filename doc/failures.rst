@@ -319,21 +319,35 @@ detector and the attenuator on the schematic.
    samples 1.26 to 1.85 dB. Nothing in the circuit was changed for it: the
    share of good parts that the test rejects, and what would lower it, are
    recorded in the datasheet (section 6), and the pending list keeps it.
-   Attempt 1, run on an uncommitted copy of commit a299d25 and not
-   landed: the pad's shunt cut from 2.33 to two units and the tap strings
-   to 1412, 3179 and 6392 ohm (the own level 0.6 dB higher). The pad then
-   lost 5.64 to 5.69 dB at ss_cold and 5.90 to 6.14 dB at ff_hot, and
-   make selftest-mismatch gave pass_mask = 7 in all 18 runs. The least
+   Attempt 1, landed in commit d7a9a3d after a run on a copy of commit
+   a299d25 that carried the same attenuator: the pad's shunt cut from 2.33
+   to two units and the tap strings to 1412, 3179 and 6392 ohm (the own
+   level 0.6 dB higher, about 41 mV at tt). The pad then lost 5.64 to
+   5.69 dB at ss_cold and 5.90 to 6.14 dB at ff_hot in the selftest bench,
+   and make selftest-mismatch gave pass_mask = 7 in all 18 runs. The least
    own-level margin at ff_hot was 0.93 dB (samples' mean 1.86 dB, standard
    deviation 0.55 dB, an estimated 0.04% of good parts rejected), and the
    least weakened margin at ss_cold 0.40 dB (mean 1.30 dB, 0.64 dB, about
    2.1%). The attenuator's devices shift the mismatch draws of the blocks
-   after it, so these samples are other parts than those above. It was not
-   landed, because the coverage run was not repeated on it, the pad's loss
-   now differs by 0.25 dB between codes at ff_hot against 0.1 dB, a
-   one-step-high code at ff_hot is caught only where x exceeds 0.51 dB, and
-   the one-step-low catch at ss_cold keeps 0.44 dB in the worst sample
-   (x of 5.21 dB at the middle code against a 5.65 dB step).
+   after it, so these samples are other parts than those above. Three
+   doubts held it back for a time, each since settled or kept:
+
+   - the selftest bench's estimates put the pad's loss 0.25 dB apart
+     between the codes at ff_hot. The atten_block bench, the attenuator
+     alone in AC with its real source and load, gives at most 0.11 dB
+     (5.93 to 6.04 dB at ff_hot), so the rest is the estimate's own error;
+   - a one-step-high code at ff_hot is caught only where x exceeds
+     0.51 dB, and the least x there was 0.93 dB; the one-step-low catch at
+     ss_cold keeps 0.44 dB in the worst sample (x of 5.21 dB at the middle
+     code against a 5.65 dB step). Both are kept in the datasheet
+     (section 6);
+   - the coverage run, which make coverage on commit d7a9a3d settled: all
+     25 single faults caught at ss_cold and ff_hot (coverage record).
+
+   The ss_cold end stays at about 2.1%. The pad cannot rise further for
+   it without losing the one-step-high catch at ff_hot, so the lever left
+   is a loopback level or trip point that follows the gain over the
+   corners (datasheet, section 6), and the pending list keeps the figure.
 
 5 Layout
 --------

@@ -113,19 +113,20 @@ slack, for which the review gives no resolution, moved by under 0.001.
   error, about 0.05 dB either way, and not the circuit.
 
 The loopback self-test strobes each code three times: with the loop open
-(absent), with the loop closed through the attenuator's 5.0 to 5.5 dB pad
+(absent), with the loop closed through the attenuator's 5.6 to 6.1 dB pad
 (absent), and at its own level (present), so a code whose gain is a step
-too low or too high fails. The selftest bench returned pass_mask = 7 at the
-five corners and in eight mismatch samples at ss_cold, but one of eight
-samples at ff_hot returned 0, a good part rejected (datasheet section 6,
-which estimates the share of such parts and names what would lower it; the
-pending list keeps it). `make coverage`
-caught all 25 single faults of the gain-code and loopback path (shunt
-switches, decode outputs, pass switches, taps, pad, preamp and comparator)
-at ss_cold and ff_hot, each with a mask other than 7 (circuit of commit
-5a2f7a1, extracted core; datasheet section 6 and `doc/coverage.rst`). It
-was not run again on the balanced quad layout of 7185832, although every
-patch still applies. The
+too low or too high fails. With the pad 0.6 dB stronger and the taps 0.6 dB
+higher (commit d7a9a3d, design failure 4.18), `make selftest-mismatch`
+returned pass_mask = 7 in all eight mismatch samples and the nominal part
+at ss_cold and at ff_hot. From the samples' spread about 2.1% of good
+parts would still fail a weakened strobe at ss_cold, against 0.1%, and
+0.04% their own-level strobe at ff_hot (datasheet section 6, which names
+what would lower it; the pending list keeps it). `make coverage` caught
+all 25 single faults of the gain-code and loopback path (shunt switches,
+decode outputs, pass switches, taps, pad, preamp and comparator) at
+ss_cold and ff_hot, each with a mask other than 7 (circuit of commit
+d7a9a3d, extracted core of layout 7185832; datasheet section 6 and
+`doc/coverage.rst`). The
 sequencer holds its test pins low and passes user_code straight to the gain
 pins while test_enable is low, as it is in the field with no tester clock.
 
