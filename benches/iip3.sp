@@ -24,12 +24,20 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 .param v0=0 tramp=100n
 .include benches/harness.sp
 
-.options num_threads=1 reltol=1e-4
+* Tolerance
+* At -40 dBm a tone the IM3 at the IF is about 74 uV. At reltol 1e-4 the
+* solver moved the figure by up to 1.04 dB between netlists that differ only
+* behind open switches (-9.639 dBm at c4da7b7 against -10.679 dBm at
+* 61ddb4c, IM3 slope 3.49); at 1e-5 the same two circuits read -10.610 and
+* -10.620 dBm with a slope of 3.08, in 2.4 times the processor time
+* (design failures, section 6.15).
+.options num_threads=1 reltol=1e-5
 .save v(rfp) v(rfn) v(ifp) v(ifn)
 
 * Time step
-* A 20 ps step limit read -10.679 dBm at tt against -10.701 dBm at 10 ps,
-* both with an IM3 slope of 3.049, in 81% of the processor time.
+* At reltol 1e-4 a 20 ps step limit read -10.679 dBm at tt against
+* -10.701 dBm at 10 ps, both with an IM3 slope of 3.049, in 81% of the
+* processor time.
 .control
 tran 20p 0.95u 0.5u
 write iip3_gain.raw

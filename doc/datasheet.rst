@@ -429,7 +429,7 @@ is low from power-up and rises at 455 ns, and the sequencer's pins have
 pin before the detector's ready, because the detector gates clk with ready
 and a strobe that it does not pass leaves the cleared 'absent', which
 satisfies every absent strobe. The table below gives its figures at each
-corner, from the selftest row of the CI run of commit abbc9f6 on a clean
+corner, from the selftest row of the CI run of commit c4da7b7 on a clean
 clone (extracted core of layout 7185832). The IF is half the peak-to-peak differential
 IF over the 200 ns before a strobe, and a margin is hold less reference at
 a strobe, positive for the expected decision. The margins in dB are
@@ -451,52 +451,53 @@ the trip amplitude, and the own-level margin in dB is x.
      - Least own-level margin (mV, dB)
    * - tt
      - 7
-     - 37.2 to 37.3
-     - 20.4 to 20.5
-     - 5.19 to 5.22
-     - 66.8, 39.6
+     - 40.2 to 40.4
+     - 20.4 to 20.6
+     - 5.83 to 5.92
+     - 66.8, 39.2
      - 23.8, 2.41
-     - 33.7, 2.61
+     - 47.1, 3.42
    * - ss_hot
      - 7
-     - 35.1 to 36.6
-     - 19.8 to 20.5
-     - 4.96 to 5.05
-     - 56.7, 37.0
-     - 25.2, 2.75
-     - 23.5, 1.99
+     - 38.3 to 39.4
+     - 20.0 to 20.6
+     - 5.63 to 5.67
+     - 56.1, 36.1
+     - 24.7, 2.69
+     - 34.9, 2.80
    * - ff_cold
      - 7
-     - 37.9 to 38.3
-     - 20.2 to 20.4
-     - 5.44 to 5.47
-     - 73.2, 42.7
-     - 24.8, 2.52
-     - 36.3, 2.74
+     - 40.8 to 41.1
+     - 20.2 to 20.6
+     - 6.00 to 6.18
+     - 73.2, 42.4
+     - 24.4, 2.48
+     - 48.7, 3.49
    * - ss_cold
      - 7
-     - 40.2 to 43.5
-     - 22.4 to 24.3
-     - 5.07 to 5.10
-     - 57.2, 37.4
-     - 13.1, 1.28
-     - 44.5, 3.45
+     - 43.4 to 47.0
+     - 22.6 to 24.5
+     - 5.64 to 5.69
+     - 54.6, 38.8
+     - 12.6, 1.24
+     - 55.3, 4.08
    * - ff_hot
      - 7
-     - 33.2 to 33.7
-     - 17.9 to 18.3
-     - 5.33 to 5.39
-     - 69.6, 34.8
-     - 35.2, 3.80
-     - 15.1, 1.26
+     - 36.0 to 36.2
+     - 17.8 to 18.3
+     - 5.90 to 6.14
+     - 69.6, 33.9
+     - 34.7, 3.73
+     - 26.9, 2.09
 
 The detector was ready 0.49 us (ff_hot) to 1.46 us (ss_cold) after test,
-the hold crossed the reference 27 to 109 ns after pad fell, and it forgot
-the own-level tone 51 to 487 ns after loop fell.
+the hold crossed the reference 23 to 98 ns after pad fell, and it forgot
+the own-level tone 82 to 588 ns after loop fell.
 
-Over these runs x lies between 1.26 dB (ff_hot, top code) and 3.79 dB
-(ss_cold, low code), 2.53 dB apart, inside the window of 0 to 5.07 dB that
-the pad leaves at ss_cold. The mismatch runs below give its spread over
+Over these runs x lies between 2.09 dB (ff_hot, top code) and 4.40 dB
+(ss_cold, low code), 2.31 dB apart, inside the window that the pad and
+the smallest step leave at each end: 0.22 to 5.42 dB at ss_cold and 0.51
+to 5.63 dB at ff_hot. The mismatch runs below give its spread over
 the samples at the two ends.
 
 The smallest gain error that the self-test catches follows from the
@@ -514,20 +515,20 @@ mismatch moves them by the trip point's spread.
      - Gain low by more than (dB)
      - Gain high by more than (dB)
    * - tt
-     - 2.79
-     - 2.58
+     - 3.49
+     - 2.50
    * - ss_hot
-     - 2.30
-     - 2.97
+     - 2.98
+     - 2.83
    * - ff_cold
-     - 2.93
-     - 2.72
+     - 3.59
+     - 2.69
    * - ss_cold
-     - 3.79
-     - 1.64
+     - 4.40
+     - 1.60
    * - ff_hot
-     - 1.55
-     - 4.14
+     - 2.22
+     - 4.06
 
 ``make selftest-mismatch`` runs the selftest bench with eight mismatch
 samples at the two ends of the margins, ss_cold (the weakened strobe) and

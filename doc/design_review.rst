@@ -350,7 +350,10 @@ keeps the five findings of that review.
        move is 0.24 dB, 0.14 dB at d82d49a (the detector's larger input on
        the IF pins: that commit with its parent's detector reads -10.374
        dBm) and 0.07 dB at e472325 (the balanced LO routing, of which the
-       end dummies take 0.01 dB).
+       end dummies take 0.01 dB). The CI run of c4da7b7 read -9.639 dBm,
+       1.04 dB of solver error (the circuit moved 0.01 dB at reltol 1e-5),
+       so the bench now runs at reltol 1e-5 (design failures, section
+       6.15).
    * - R12
      - The logic bench ran only the defaults' waits, so a counter sized for
        the defaults passed it, and the selftest bench failed only when

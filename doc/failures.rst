@@ -533,9 +533,17 @@ on the drawn core.
    showed it at 2.3% of the IF common mode's 5 MHz term at 8f1d81c, worth
    +0.05 dB at the bench's LO phase, and 0.19% from 5a2f7a1 on. The bench
    was not changed, because a tighter tolerance takes 1.7 times the
-   processor time and the row has about 9 dB of margin. Its figure is
-   therefore good to about 0.15 dB, and a move smaller than that needs a
-   run at reltol 1e-5 before it is read as a change of the circuit.
+   processor time and the row has about 9 dB of margin. Its figure was
+   taken to be good to about 0.15 dB, and a move smaller than that to need
+   a run at reltol 1e-5 before it is read as a change of the circuit.
+   That bound was wrong. The CI run of c4da7b7, whose only circuit change
+   is the attenuator behind its open pass switches (design failure 4.18),
+   read -9.639 dBm with an IM3 slope of 3.49, 1.04 dB from -10.679 dBm at
+   61ddb4c. At reltol 1e-5 the two circuits (546d15c and c4da7b7, one run
+   each at tt, extracted core) read -10.620 and -10.610 dBm with slopes of
+   3.07 and 3.08, so the circuit moved by 0.01 dB and the rest was the
+   solver. The bench now runs at reltol 1e-5: 1075 s of processor time a
+   run against 455 s, and its time-out is 60 minutes.
 
 7 Sequencer
 -----------

@@ -37,7 +37,7 @@ lets production test check each gain code without an RF probe.
 
 The circuit meets every row of the specification. The table lists the
 worst figure of each row over its corners and mismatch samples, from the CI
-run of commit abbc9f6 on a clean clone (`.ci/run`, whose `make check` ran
+run of commit c4da7b7 on a clean clone (`.ci/run`, whose `make check` ran
 `signoff run` on both configurations; `build/signoff/nipreuse/spec/table.md`).
 The drawn core `nip_core` is simulated extracted (capacitance only) in every
 bench that includes it, and every other block as schematic. signoff labels
@@ -51,19 +51,19 @@ row, the gain of each code, the self-test timing, the model and the curves.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.75 dB | tt | extracted core |
+| Conversion gain, typical corner (function_typical) | >= 20 dB | 23.76 dB | tt | extracted core |
 | Loopback self-test (selftest) | = 7 | 7 | every corner | extracted core, sequencer RTL in co-simulation |
-| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.55 dB | ff_hot | extracted core |
-| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.55 dB | ff_hot | extracted core |
-| Gain step (gain_step) | 4.5 to 7.5 dB | 5.38 to 5.82 dB | ss_cold | extracted core |
-| IIP3 (iip3) | >= -20 dBm | -10.7 dBm | tt | extracted core |
+| Conversion gain, every corner (conversion_gain) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
+| Conversion gain, drawn core (core_conversion_gain, `signoff/core.toml`) | >= 20 dB | 22.57 dB | ff_hot | extracted core |
+| Gain step (gain_step) | 4.5 to 7.5 dB | 5.44 to 5.82 dB | ss_cold | extracted core |
+| IIP3 (iip3) | >= -20 dBm | -10.6 dBm (one run at reltol 1e-5; the CI run at 1e-4 read -9.6 dBm) | tt | extracted core |
 | IF offset, 8 mismatch samples (if_offset) | <= 80 mV | 12.7 mV | ss_hot | extracted core |
 | Start-up (startup) | <= 2 us | 1.84 us | ff_hot | extracted core |
 | LO start-up (lo_startup) | <= 2 us | 0.78 us | ff_hot | extracted core |
 | Detector trip, 8 mismatch samples (trip_error) | -3 to +3 dB | -0.70 to +1.25 dB | ss_hot, ff_cold | schematic (no core in the bench) |
 | Supply current at 1.8 V and 27 C (supply_current) | <= 4.0 mA | 2.95 mA | ff process | extracted core |
 | CMFB phase margin (cmfb_phase_margin) | >= 45 deg | 66.2 deg | ss_cold | extracted core |
-| Model against transistors (model_gain_error) | <= 1 dB | 0.52 dB | ff_cold | model and extracted core |
+| Model against transistors (model_gain_error) | <= 1 dB | 0.51 dB | ff_cold | model and extracted core |
 | DSB noise figure, stretch (model_nf_dsb) | <= 14 dB | 13.0 dB | ff_hot | model, estimate from .noise |
 | IIP3 of the model, stretch (model_iip3) | >= -15 dBm | -12.7 dBm | ss_cold | model |
 | Sequencer bench and reset test (logic_bench) | 0 failures | 0 of 349 checks | one run | RTL in Icarus |
@@ -72,11 +72,11 @@ row, the gain of each code, the self-test timing, the model and the curves.
 
 In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.05 at tt, the smallest quad switch margin beyond saturation, read from
-node voltages, was 0.26 V (ff_hot), and the IF common mode moved by at most
-4.3 mV across any measurement window. The six planted faults were caught:
-the swapped CMFB inputs (-115.8 dB) and the PMOS coupling capacitors tied
-to the opposite RF pins (10.23 dB) by function_typical, the sequencer that
+3.49 at tt (3.08 at reltol 1e-5), the smallest quad switch margin beyond
+saturation, read from node voltages, was 0.26 V (ff_hot), and the IF
+common mode moved by at most 2.9 mV across any measurement window. The six planted faults were caught:
+the swapped CMFB inputs (-111.5 dB) and the PMOS coupling capacitors tied
+to the opposite RF pins (10.22 dB) by function_typical, the sequencer that
 passes a code on either strobe (15 failed checks), the one whose ready
 wait is cut to 12 cycles (41) and the one whose wait counter is sized from
 the ready wait alone (12) by logic_bench, and the crossed quad gates of
@@ -93,24 +93,33 @@ processor-time review sets (gain and step 0.05 dB, IIP3 0.2 dB, offset
 0.5 mV, start-up 20 ns, trip 0.1 dB, supply 0.01 mA, phase margin
 0.5 deg, model error 0.05 dB, masks equal). That run's iip3 stopped at
 its time-out (design failure 6.13), so iip3 is compared with a run of
-2176490, whose circuit is the same (-10.784 dBm). Three rows moved by
-more, each explained below. The other 104 values stayed within it, iip3
-at the 20 ps step included (-10.679 dBm), and the stretch rows and the
-slack, for which the review gives no resolution, moved by under 0.001.
+2176490, whose circuit is the same (-10.784 dBm). In the CI run of
+c4da7b7 four rows moved by more, each explained below. The other values
+stayed within it, and the stretch rows and the slack, for which the
+review gives no resolution, moved by under 0.001. The selftest row's
+masks stayed 7; its margins moved with the attenuator (datasheet,
+section 6).
 
 - The IF offset's samples differ by up to 10 mV, because the balanced
   layout exchanges the nodes of the quad's second row, so the same seeds
-  fall on other switch fingers. Without mismatch the offset at tt is
-  -0.012 mV against -0.015 mV before (layout record, section 3.1).
-- The LO start-up at ff_cold read 0.773 us against 0.746 us. Its bench
+  fall on other switch fingers, and the attenuator of c4da7b7 has fewer
+  devices ahead of the other blocks in the netlist. Without mismatch the
+  offset at tt is -0.012 mV against -0.015 mV before (layout record,
+  section 3.1).
+- The LO start-up at ff_cold read 0.768 us against 0.746 us. Its bench
   and every block in it are unchanged but for the core's layout.
-- The model's error at ss_cold rose from 0.08 to 0.18 dB at the top code
-  and fell from 0.08 to 0.02 dB at the middle one. The model's own gain
-  moved by 0.005 dB, and the one-run transistor gain
-  at a 40 ps step by 0.108 dB while the gain bench moved by 0.014 dB.
-  That run at a 20 ps step gave the same three code gains on both layouts
-  (24.633, 19.203 and 13.640 dB), so the move is the 40 ps run's step
-  error, about 0.05 dB either way, and not the circuit.
+- The upper gain step at ss_cold read 5.565 dB against 5.649 dB, and the
+  model's error at ss_cold moved by up to 0.08 dB from the CI run of
+  61ddb4c. Both come from the step deck at a 40 ps step. That deck at a
+  20 ps step gave the same three code gains at c4da7b7 as on both layouts
+  before (24.633, 19.203 and 13.640 dB, steps 5.430 and 5.563 dB), so the
+  moves are the 40 ps run's step error, up to about 0.08 dB either way,
+  and not the circuit.
+- The iip3 row read -9.639 dBm, 1.04 dB from the 20 ps run of 61ddb4c,
+  at the bench's reltol of 1e-4. At reltol 1e-5 the circuits of 546d15c
+  and c4da7b7 read -10.620 and -10.610 dBm (one run each at tt), so the
+  move was the solver's, and the bench now runs at 1e-5 (design failure
+  6.15). At that tolerance the figure is 0.17 dB from 2176490's at 1e-4.
 
 The loopback self-test strobes each code three times: with the loop open
 (absent), with the loop closed through the attenuator's 5.6 to 6.1 dB pad
@@ -163,25 +172,30 @@ recorded attempts (design failure 1.12).
 
 ## CI time
 
-`make check` took 1673 s of wall time and the whole of `.ci/run` 12,414 s
-of processor time on 8 cores (clean clone of abbc9f6, `env HOME= CI=true bash .ci/run`
-with the design documents beside it and nothing else running), against
-the aim of 30 minutes and the project's own target of 20 minutes, which the
-pending list keeps. `.ci/run` prints both, the processor time from the
-shell's `times` of every finished child. A second clean-clone run, of
-61ddb4c, whose only change to what CI runs is the logic harness's port
-list, gave every figure to the printed digit again in 1737 s and 12,785 s,
-so the times vary by about 4% from run to run. The clean-clone run of a630425
-took 1836 s for `make check` and about 13,600 s of processor time. Since
-then the iip3 bench runs at a 20 ps step (455 s a run against 603 s at
-10 ps), and the logic bench has a second elaboration and a third planted
-fault. The waits of the selftest bench were kept (design failure 6.12).
+`make check` took 1883 s of wall time and the whole of `.ci/run` 13,926 s
+of processor time on 8 cores (clean clone of c4da7b7, `env -i HOME= CI=true
+bash .ci/run` with the design documents beside it and nothing else
+running), against the aim of 30 minutes and the project's own target of
+20 minutes, which the pending list keeps. `.ci/run` prints both, the
+processor time from the shell's `times` of every finished child. The
+clean-clone runs of abbc9f6 and 61ddb4c, with the same benches, took 1673
+and 1737 s and 12,414 and 12,785 s. In the run of c4da7b7 the start-up
+bench, which nothing in that commit touches, took 22 to 33% longer a
+corner than in the run of 61ddb4c, so the machine itself ran slower, and
+the times vary by up to about 10% from run to run. The clean-clone run of
+a630425 took 1836 s for `make check` and about 13,600 s of processor time.
+Since then the iip3 bench ran at a 20 ps step (455 s a run against 603 s
+at 10 ps) and, after the run of c4da7b7, at reltol 1e-5 (1075 s, design
+failure 6.15), and the logic bench has a second elaboration and a third
+planted fault. The waits of the selftest bench were kept (design failure
+6.12).
 
 The table below gives the processor time of one run of each bench at tt,
 measured alone with `/usr/bin/time` around `signoff sim signoff/nipreuse.toml
 BENCH --corner tt` (nominal, no mismatch), at most four runs at a time on
-8 cores with nothing else running (commits 737b7db to abbc9f6, whose
-benches and circuit are those of the CI run, extracted core). A second run of the start-up, step and model benches with other
+8 cores with nothing else running (commits 737b7db to abbc9f6, extracted
+core; the iip3 bench at reltol 1e-5 on c4da7b7, with other simulations
+on the machine). A second run of the start-up, step and model benches with other
 simulations on the machine read 654 s, 168 s and 291 s, so a figure is good
 to about 10%. The runs in CI are those of both configurations and the
 planted faults.
@@ -194,23 +208,24 @@ planted faults.
 | model | 5 | 1.95 us at 40 ps, block .ac, .noise and transients of up to 225 ns | 262 | 1309 |
 | gain | 5, 3 more in `signoff/core.toml`, 2 more for the circuit faults | 0.95 us at 40 ps | 72 | 716 |
 | step | 5 | 1.95 us at 40 ps, the code stepped down in one run | 140 | 702 |
-| iip3 | 1 | 3 x 0.95 us at 20 ps | 455 | 455 |
+| iip3 | 1 | 3 x 0.95 us at 20 ps, reltol 1e-5 | 1075 | 1075 |
 | trip | 40 | 6 x 2.8 us at 2 ns | 11 | 448 |
 | idd | 3 | 0.67 us at 50 ps | 57 | 171 |
 | flow | 1 | ORFS on sky130hd, one thread | 93 | 93 |
 | cmfb | 5 | .ac, 4 runs | 6 | 31 |
 | logic | 1, and 1 for each of the three logic faults | Icarus, two elaborations | 1 | 5 |
-| Sum | | | | 11,947 |
+| Sum | | | | 12,567 |
 
-The sum at tt is 96% of the processor time that CI measured. The other
+With the iip3 bench at 20 ps and reltol 1e-4 (455 s) the sum was 96% of
+the processor time of the CI run of abbc9f6. The other
 corners run slower (the selftest bench took 380 to 550 s at 7.3 us over the
 corners), and signoff's drawing, extraction, DRC and LVS of the core and
-the Python steps add the rest. The start-up and selftest benches are 53% of
+the Python steps add the rest. The start-up and selftest benches are 51% of
 the sum. The start-up deck's 13 us and 50 ps are fixed by its definition
 and design failure 6.1, and the selftest bench's waits by the margins of
 its strobes (design review, section 1.4), so the sum supports about
-12,500 s of processor time for CI as it stands, about 28 minutes
-of wall time on 8 cores and about 105 minutes on 2. A 2-core machine
+13,100 s of processor time for CI as it stands, about 29 minutes
+of wall time on 8 cores and about 110 minutes on 2. A 2-core machine
 runs about twice as many runs as cores with both configurations side by
 side, so each bench's time-out is about three times its processor time a
 run (design failure 6.13). The 20-minute target needs about 9,600 s, which
