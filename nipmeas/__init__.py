@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
 # __init__.py   measurement code of the nipreuse benches
 # ---------------------------------------------------------------------------
-"""Read ngspice raw files (`rawfile`) and compute bench figures (`signals`)."""
+"""Read ngspice raw files (`rawfile`), compute bench figures (`signals`) and
+the I/Q pair's figures (`iq`)."""
 
-from nipmeas import rawfile, signals
+from nipmeas import iq, rawfile, signals
 from nipmeas.rawfile import RawFileError
 
-__all__ = ["rawfile", "signals", "RawFileError"]
+__all__ = ["iq", "rawfile", "signals", "RawFileError"]
