@@ -20,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from nipmeas import rawfile, signals  # noqa: E402
+from nipmeas import iq, rawfile, signals  # noqa: E402
 
 # Frequencies
 F_LO = 900e6
@@ -305,6 +305,35 @@ def ifresponse(folder):
         show(f"gain_{tag}mhz_db", conversion(plot, F_LO + frequency, frequency))
 
 
+def iq_pair(folder):
+    """Both channels' gains, their imbalance and phase, and the image rejection.
+
+    Every figure is computed before any is printed, so a pair whose wanted
+    tone of I + jQ is not at +5 MHz prints nothing and the run fails.
+    """
+    plot = transient(folder, "iq.raw")[0]
+    time, start, stop = window(plot)
+    rf_in = signals.tone(time, differential(plot, "rfp", "rfn"), F_RF, start, stop)
+    i_values = differential(plot, "ifip", "ifin")
+    q_values = differential(plot, "ifqp", "ifqn")
+
+    irr = iq.image_rejection_db(time, i_values, q_values, F_IF, start, stop)
+    gains = [signals.gain_db(signals.tone(time, values, F_IF, start, stop), rf_in)
+             for values in (i_values, q_values)]
+    imbalance = iq.imbalance_db(time, i_values, q_values, F_IF, start, stop)
+    phase = iq.phase_error_deg(time, i_values, q_values, F_IF, start, stop)
+    drifts = [signals.drift(time, (rawfile.vector(plot, positive) + rawfile.vector(plot, negative)) / 2,
+                            start, stop, DRIFT_SPAN)
+              for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn"))]
+
+    show("gain_i_db", gains[0])
+    show("gain_q_db", gains[1])
+    show("imbalance_db", imbalance)
+    show("phase_error_deg", phase)
+    show("irr_db", irr)
+    show("cm_drift_mv", max(drifts, key=abs) * 1e3)
+
+
 BENCHES = {
     "gain": gain,
     "step": step,
@@ -316,6 +345,7 @@ BENCHES = {
     "cmstep": cmstep,
     "compression": compression,
     "ifresponse": ifresponse,
+    "iq": iq_pair,
 }
 
 

@@ -2,6 +2,9 @@
 # test_iq.py   image rejection, phase and imbalance of an I/Q pair
 # ---------------------------------------------------------------------------
 import math
+import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -113,3 +116,63 @@ def test_garbled_input_fails():
     for function in (iq.phase_error_deg, iq.imbalance_db):
         with pytest.raises(ValueError):
             function(time, i_values, broken, IF, START, STOP)
+
+
+# ---------------------------------------------------------------------------
+# Bench post step
+# ---------------------------------------------------------------------------
+
+POST = pathlib.Path(__file__).resolve().parents[2] / "benches" / "post.py"
+
+# I leads Q by 92 degrees and is 0.2 dB larger; Q's common mode rises 3 mV
+# across the window.
+PAIR_DECK = """iq post step on sources
+vrfp  rfp   0     dc 0 sin(0 2.2361m 905e6)
+vrfn  rfn   0     dc 0 sin(0 -2.2361m 905e6)
+vip   ifip  0     dc 0 sin(0.9 {i_side} 5e6 0 0 90)
+vin   ifin  0     dc 0 sin(0.9 {i_minus} 5e6 0 0 90)
+vqp   ifqp  cmq   dc 0 sin(0 {q_side} 5e6 0 0 -2)
+vqn   ifqn  cmq   dc 0 sin(0 {q_minus} 5e6 0 0 -2)
+vcmq  cmq   0     pwl(0 0.9 0.55u 0.9 0.95u 0.903)
+.control
+set num_threads=1
+tran 40p 0.95u 0.5u
+write iq.raw v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
+.endc
+.end
+"""
+
+
+def post_step(ngspice, swapped):
+    i_side, q_side = 0.035 * 10 ** (0.2 / 20), 0.035
+    if swapped:
+        i_side, q_side = q_side, i_side
+    deck = PAIR_DECK.format(i_side=i_side, i_minus=-i_side, q_side=q_side, q_minus=-q_side)
+    if swapped:
+        deck = deck.replace("ifip", "swap").replace("ifqp", "ifip").replace("swap", "ifqp")
+        deck = deck.replace("ifin", "swap").replace("ifqn", "ifin").replace("swap", "ifqn")
+    folder = ngspice(deck)
+    return subprocess.run([sys.executable, str(POST), "iq", str(folder)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_post_step_prints_the_figures(ngspice):
+    result = post_step(ngspice, swapped=False)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["gain_i_db", "gain_q_db", "imbalance_db", "phase_error_deg", "irr_db", "cm_drift_mv"]
+    figures = {name: float(value) for name, value in figures.items()}
+    # The 905 MHz tone at a 40 ps step reads about 0.04 dB low, so the gain reads high
+    assert figures["gain_q_db"] == pytest.approx(20 * math.log10(0.07 / 4.4722e-3), abs=0.06)
+    assert figures["gain_i_db"] - figures["gain_q_db"] == pytest.approx(0.2, abs=0.005)
+    assert figures["imbalance_db"] == pytest.approx(0.2, abs=0.005)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert figures["irr_db"] == pytest.approx(formula_db(0.2, 2.0), abs=0.1)
+    assert figures["cm_drift_mv"] == pytest.approx(3.0 * (0.4 - 50 / 900) / 0.4, abs=0.05)
+
+
+def test_post_step_fails_on_a_swapped_pair(ngspice):
+    result = post_step(ngspice, swapped=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "does not lag" in result.stderr
