@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff selftest-mismatch coverage clean FORCE
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff selftest-mismatch coverage iq-mismatch iq-startup clean FORCE
 
 all: check
 
@@ -202,3 +202,42 @@ loleak: layout
 	@cat build/logs/loleak.log
 	@grep -Eq 'lo_at_rf_dbm=-?[0-9]' build/logs/loleak.log \
 		|| { echo "loleak: no lo_at_rf_dbm figure" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# I/Q pair
+# ---------------------------------------------------------------------------
+
+IQ_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
+IQ_JOBS    ?= 8
+
+# Eight mismatch samples of the iq bench at every corner, outside CI, which
+# runs them at tt alone. Each run's figures are gathered into
+# build/iq-mismatch/figures.txt beside signoff's own table. signoff sim
+# exits 0 without a figure, so every run's log is read for irr_db.
+iq-mismatch: layout
+	@mkdir -p build/logs
+	signoff sim signoff/iq.toml iq --corner $(IQ_CORNERS) --samples 8 -j $(IQ_JOBS) \
+		--out build/iq-mismatch > build/logs/iq-mismatch.log 2>&1 \
+		|| { cat build/logs/iq-mismatch.log; exit 1; }
+	@cat build/logs/iq-mismatch.log
+	@for log in $$(find build/iq-mismatch/spec/iq -name run.log | sort); do \
+		echo "--- $$(basename $$(dirname $$log))"; grep -E '^[a-z_]+ = ' $$log; \
+	done > build/iq-mismatch/figures.txt
+	@runs=$$(find build/iq-mismatch/spec/iq -name run.log | wc -l); \
+	measured=$$(grep -c '^irr_db = ' build/iq-mismatch/figures.txt); \
+	echo "iq-mismatch: $$measured of $$runs runs printed irr_db (build/iq-mismatch/figures.txt)"; \
+	[ $$runs -eq 45 ] && [ $$measured -eq $$runs ]
+
+# Start-up of the pair on a 10 us ramp at every corner, outside CI: one run
+# takes tens of processor minutes, so its row is recorded, not gated. The
+# configuration lives outside signoff/ for that reason.
+iq-startup: layout
+	@mkdir -p build/logs
+	signoff sim benches/iq_startup.toml iq_startup --corner $(IQ_CORNERS) -j $(IQ_JOBS) \
+		--out build/iq-startup > build/logs/iq-startup.log 2>&1 \
+		|| { cat build/logs/iq-startup.log; exit 1; }
+	@cat build/logs/iq-startup.log
+	@runs=$$(find build/iq-startup/spec/iq_startup -name run.log | wc -l); \
+	measured=$$(find build/iq-startup/spec/iq_startup -name run.log -exec grep -l '^startup_us = ' {} + | wc -l); \
+	echo "iq-startup: $$measured of $$runs runs printed startup_us"; \
+	[ $$runs -eq 5 ] && [ $$measured -eq $$runs ]

@@ -334,6 +334,45 @@ def iq_pair(folder):
     show("cm_drift_mv", max(drifts, key=abs) * 1e3)
 
 
+def iq_startup(folder):
+    """Start-up of the pair: bias, both IF common modes and the four LO phases.
+
+    The quadrature has settled when each of the divider's four outputs
+    swings rail to rail in every LO period, as lo_startup_us of the single
+    channel. Over the last FINAL_WINDOW, LO_Q must lead LO_I by 90 +- 45
+    degrees at 900 MHz, else the order is wrong and the run fails; the
+    quadrature bench holds its accuracy.
+    """
+    plot = transient(folder, "iq_startup.raw")[0]
+    time = rawfile.vector(plot, "time")
+    supply = rawfile.vector(plot, "vdd")
+    crossing = signals.crossing(time, supply, SUPPLY_CROSSING)
+
+    bias = rawfile.vector(plot, "xdut.xbias.rtop")
+    commons = [(rawfile.vector(plot, positive) + rawfile.vector(plot, negative)) / 2
+               for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn"))]
+    bias_settled = signals.settling_time(time, bias, crossing, SETTLE_TOLERANCE, final_window=FINAL_WINDOW)
+    common_settled = [signals.settling_time(time, common, crossing, SETTLE_TOLERANCE, final_window=FINAL_WINDOW)
+                      for common in commons]
+
+    final = float(np.mean(supply[time >= time[-1] - FINAL_WINDOW]))
+    phases = {name: rawfile.vector(plot, f"xdut.{name}") for name in ("lip", "lin", "lqp", "lqn")}
+    swings = [signals.swing_start(time, trace, crossing, SWING_LOW * final, SWING_HIGH * final, 1 / F_LO)
+              for trace in phases.values()]
+    start, stop = time[-1] - FINAL_WINDOW, time[-1]
+    lo_i = signals.tone(time, phases["lip"] - phases["lin"], F_LO, start, stop)
+    lo_q = signals.tone(time, phases["lqp"] - phases["lqn"], F_LO, start, stop)
+    lead = math.degrees(np.angle(lo_q / lo_i))
+    if not 45 < lead < 135:
+        raise ValueError(f"LO_Q leads LO_I by {lead:.1f} degrees at the end of the run, not about 90")
+
+    quadrature_settled = signals.worst(swings, "max")
+    show("bias_settle_us", bias_settled * 1e6)
+    show("common_mode_settle_us", signals.worst(common_settled, "max") * 1e6)
+    show("quadrature_settle_us", quadrature_settled * 1e6)
+    show("startup_us", signals.worst([bias_settled, *common_settled, quadrature_settled], "max") * 1e6)
+
+
 BENCHES = {
     "gain": gain,
     "step": step,
@@ -346,6 +385,7 @@ BENCHES = {
     "compression": compression,
     "ifresponse": ifresponse,
     "iq": iq_pair,
+    "iq_startup": iq_startup,
 }
 
 
