@@ -176,3 +176,68 @@ def test_post_step_fails_on_a_swapped_pair(ngspice):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "does not lag" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Start-up post step
+# ---------------------------------------------------------------------------
+
+def write_raw(path, vectors):
+    """Write vectors (time first) as an ngspice ascii raw file."""
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    lines = ["Title: iq start-up records", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines += [f"{index}\t" + "\t".join(f"{value:.12e}" for value in row) for index, row in enumerate(table)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def startup_record(folder, lead_deg):
+    """Supply ramp to 1.8 V over 1 us, so it passes 1.62 V at 0.9 us.
+
+    The bias settles with 100 ns, the I and Q common modes with 150 and
+    200 ns, and the four LO phases swing from 1.0 us, LO_Q leading LO_I by
+    lead_deg.
+    """
+    time = np.arange(0, 3e-6 + 1e-13, 50e-12)
+    after = np.clip(time - 0.9e-6, 0, None)
+    angle = 2 * np.pi * LO * time
+    running = time >= 1.0e-6
+
+    def phase(shift_deg):
+        return np.where(running, 1.8 * (0.5 + 0.5 * np.tanh(4 * np.cos(angle + math.radians(shift_deg)))), 0.0)
+
+    write_raw(folder / "iq_startup.raw", {
+        "time": time,
+        "v(vdd)": np.clip(1.8 * time / 1e-6, 0, 1.8),
+        "v(xdut.xbias.rtop)": 0.06 * (1 - np.exp(-after / 100e-9)),
+        "v(ifip)": 0.9 * (1 - np.exp(-after / 150e-9)) + 0.03 * np.sin(2 * np.pi * IF * time),
+        "v(ifin)": 0.9 * (1 - np.exp(-after / 150e-9)) - 0.03 * np.sin(2 * np.pi * IF * time),
+        "v(ifqp)": 0.9 * (1 - np.exp(-after / 200e-9)),
+        "v(ifqn)": 0.9 * (1 - np.exp(-after / 200e-9)),
+        "v(xdut.lip)": phase(0), "v(xdut.lin)": phase(180),
+        "v(xdut.lqp)": phase(lead_deg), "v(xdut.lqn)": phase(lead_deg + 180),
+    })
+
+
+def test_startup_post_step(tmp_path):
+    startup_record(tmp_path, 90)
+    result = subprocess.run([sys.executable, str(POST), "iq_startup", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["bias_settle_us"] == pytest.approx(0.1 * math.log(100), abs=0.01)
+    assert figures["common_mode_settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.01)
+    assert 0.1 - 1e-3 / 0.9 <= figures["quadrature_settle_us"] <= 0.1 + 1e-4
+    assert figures["startup_us"] == figures["common_mode_settle_us"]
+
+
+def test_startup_post_step_fails_on_the_wrong_order(tmp_path):
+    startup_record(tmp_path, -90)
+    result = subprocess.run([sys.executable, str(POST), "iq_startup", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not about 90" in result.stderr
