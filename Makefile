@@ -211,33 +211,38 @@ IQ_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
 IQ_JOBS    ?= 8
 
 # Eight mismatch samples of the iq bench at every corner, outside CI, which
-# runs them at tt alone. Each run's figures are gathered into
-# build/iq-mismatch/figures.txt beside signoff's own table. signoff sim
-# exits 0 without a figure, so every run's log is read for irr_db.
+# runs them at tt alone: nine runs a corner, the nominal one and eight
+# samples. Each run's figures are gathered into build/iq-mismatch/figures.txt
+# beside signoff's own table, also when a row is missed. signoff sim exits 0
+# without a figure, so every run is read for irr_db.
 iq-mismatch: layout
 	@mkdir -p build/logs
+	@status=0; \
 	signoff sim signoff/iq.toml iq --corner $(IQ_CORNERS) --samples 8 -j $(IQ_JOBS) \
-		--out build/iq-mismatch > build/logs/iq-mismatch.log 2>&1 \
-		|| { cat build/logs/iq-mismatch.log; exit 1; }
-	@cat build/logs/iq-mismatch.log
-	@for log in $$(find build/iq-mismatch/spec/iq -name run.log | sort); do \
-		echo "--- $$(basename $$(dirname $$log))"; grep -E '^[a-z_]+ = ' $$log; \
-	done > build/iq-mismatch/figures.txt
-	@runs=$$(find build/iq-mismatch/spec/iq -name run.log | wc -l); \
+		--out build/iq-mismatch > build/logs/iq-mismatch.log 2>&1 || status=1; \
+	cat build/logs/iq-mismatch.log; \
+	for run in $$(find build/iq-mismatch/spec/iq -mindepth 1 -maxdepth 1 -type d | sort); do \
+		echo "--- $$(basename $$run)"; grep -E '^[a-z_]+ = ' $$run/post.log; \
+	done > build/iq-mismatch/figures.txt; \
+	expected=$$(( $$(echo $(IQ_CORNERS) | tr ',' ' ' | wc -w) * 9 )); \
+	runs=$$(grep -c '^--- ' build/iq-mismatch/figures.txt); \
 	measured=$$(grep -c '^irr_db = ' build/iq-mismatch/figures.txt); \
-	echo "iq-mismatch: $$measured of $$runs runs printed irr_db (build/iq-mismatch/figures.txt)"; \
-	[ $$runs -eq 45 ] && [ $$measured -eq $$runs ]
+	echo "iq-mismatch: $$measured of $$runs runs printed irr_db, $$expected expected (build/iq-mismatch/figures.txt)"; \
+	[ $$runs -eq $$expected ] && [ $$measured -eq $$runs ] || status=1; \
+	exit $$status
 
 # Start-up of the pair on a 10 us ramp at every corner, outside CI: one run
 # takes tens of processor minutes, so its row is recorded, not gated. The
 # configuration lives outside signoff/ for that reason.
 iq-startup: layout
 	@mkdir -p build/logs
+	@status=0; \
 	signoff sim benches/iq_startup.toml iq_startup --corner $(IQ_CORNERS) -j $(IQ_JOBS) \
-		--out build/iq-startup > build/logs/iq-startup.log 2>&1 \
-		|| { cat build/logs/iq-startup.log; exit 1; }
-	@cat build/logs/iq-startup.log
-	@runs=$$(find build/iq-startup/spec/iq_startup -name run.log | wc -l); \
-	measured=$$(find build/iq-startup/spec/iq_startup -name run.log -exec grep -l '^startup_us = ' {} + | wc -l); \
-	echo "iq-startup: $$measured of $$runs runs printed startup_us"; \
-	[ $$runs -eq 5 ] && [ $$measured -eq $$runs ]
+		--out build/iq-startup > build/logs/iq-startup.log 2>&1 || status=1; \
+	cat build/logs/iq-startup.log; \
+	expected=$$(echo $(IQ_CORNERS) | tr ',' ' ' | wc -w); \
+	runs=$$(find build/iq-startup/spec/iq_startup -mindepth 1 -maxdepth 1 -type d | wc -l); \
+	measured=$$(grep -lx 'startup_us = .*' build/iq-startup/spec/iq_startup/*/post.log 2>/dev/null | wc -l); \
+	echo "iq-startup: $$measured of $$runs runs printed startup_us, $$expected expected"; \
+	[ $$runs -eq $$expected ] && [ $$measured -eq $$runs ] || status=1; \
+	exit $$status
