@@ -9,7 +9,7 @@ VENV    := build/venv
 # The benches' post steps and the layout script run on the environment's Python.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff selftest-mismatch coverage clean FORCE
+.PHONY: all demo test check signoff gmid layout layout-png cmstep crossings plots model selftest selftest-toneoff selftest-mismatch coverage iq-mismatch iq-startup clean FORCE
 
 all: check
 
@@ -202,3 +202,47 @@ loleak: layout
 	@cat build/logs/loleak.log
 	@grep -Eq 'lo_at_rf_dbm=-?[0-9]' build/logs/loleak.log \
 		|| { echo "loleak: no lo_at_rf_dbm figure" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# I/Q pair
+# ---------------------------------------------------------------------------
+
+IQ_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
+IQ_JOBS    ?= 8
+
+# Eight mismatch samples of the iq bench at every corner, outside CI, which
+# runs them at tt alone: nine runs a corner, the nominal one and eight
+# samples. Each run's figures are gathered into build/iq-mismatch/figures.txt
+# beside signoff's own table, also when a row is missed. signoff sim exits 0
+# without a figure, so every run is read for irr_db.
+iq-mismatch: layout
+	@mkdir -p build/logs
+	@status=0; \
+	signoff sim signoff/iq.toml iq --corner $(IQ_CORNERS) --samples 8 -j $(IQ_JOBS) \
+		--out build/iq-mismatch > build/logs/iq-mismatch.log 2>&1 || status=1; \
+	cat build/logs/iq-mismatch.log; \
+	for run in $$(find build/iq-mismatch/spec/iq -mindepth 1 -maxdepth 1 -type d | sort); do \
+		echo "--- $$(basename $$run)"; grep -E '^[a-z_]+ = ' $$run/post.log; \
+	done > build/iq-mismatch/figures.txt; \
+	expected=$$(( $$(echo $(IQ_CORNERS) | tr ',' ' ' | wc -w) * 9 )); \
+	runs=$$(grep -c '^--- ' build/iq-mismatch/figures.txt); \
+	measured=$$(grep -c '^irr_db = ' build/iq-mismatch/figures.txt); \
+	echo "iq-mismatch: $$measured of $$runs runs printed irr_db, $$expected expected (build/iq-mismatch/figures.txt)"; \
+	[ $$runs -eq $$expected ] && [ $$measured -eq $$runs ] || status=1; \
+	exit $$status
+
+# Start-up of the pair on a 10 us ramp at every corner, outside CI: one run
+# takes tens of processor minutes, so its row is recorded, not gated. The
+# configuration lives outside signoff/ for that reason.
+iq-startup: layout
+	@mkdir -p build/logs
+	@status=0; \
+	signoff sim benches/iq_startup.toml iq_startup --corner $(IQ_CORNERS) -j $(IQ_JOBS) \
+		--out build/iq-startup > build/logs/iq-startup.log 2>&1 || status=1; \
+	cat build/logs/iq-startup.log; \
+	expected=$$(echo $(IQ_CORNERS) | tr ',' ' ' | wc -w); \
+	runs=$$(find build/iq-startup/spec/iq_startup -mindepth 1 -maxdepth 1 -type d | wc -l); \
+	measured=$$(grep -lx 'startup_us = .*' build/iq-startup/spec/iq_startup/*/post.log 2>/dev/null | wc -l); \
+	echo "iq-startup: $$measured of $$runs runs printed startup_us, $$expected expected"; \
+	[ $$runs -eq $$expected ] && [ $$measured -eq $$runs ] || status=1; \
+	exit $$status

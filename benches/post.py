@@ -20,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from nipmeas import rawfile, signals  # noqa: E402
+from nipmeas import iq, rawfile, signals  # noqa: E402
 
 # Frequencies
 F_LO = 900e6
@@ -305,6 +305,74 @@ def ifresponse(folder):
         show(f"gain_{tag}mhz_db", conversion(plot, F_LO + frequency, frequency))
 
 
+def iq_pair(folder):
+    """Both channels' gains, their imbalance and phase, and the image rejection.
+
+    Every figure is computed before any is printed, so a pair whose wanted
+    tone of I + jQ is not at +5 MHz prints nothing and the run fails.
+    """
+    plot = transient(folder, "iq.raw")[0]
+    time, start, stop = window(plot)
+    rf_in = signals.tone(time, differential(plot, "rfp", "rfn"), F_RF, start, stop)
+    i_values = differential(plot, "ifip", "ifin")
+    q_values = differential(plot, "ifqp", "ifqn")
+
+    irr = iq.image_rejection_db(time, i_values, q_values, F_IF, start, stop)
+    gains = [signals.gain_db(signals.tone(time, values, F_IF, start, stop), rf_in)
+             for values in (i_values, q_values)]
+    imbalance = iq.imbalance_db(time, i_values, q_values, F_IF, start, stop)
+    phase = iq.phase_error_deg(time, i_values, q_values, F_IF, start, stop)
+    drifts = [signals.drift(time, (rawfile.vector(plot, positive) + rawfile.vector(plot, negative)) / 2,
+                            start, stop, DRIFT_SPAN)
+              for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn"))]
+
+    show("gain_i_db", gains[0])
+    show("gain_q_db", gains[1])
+    show("imbalance_db", imbalance)
+    show("phase_error_deg", phase)
+    show("irr_db", irr)
+    show("cm_drift_mv", max(drifts, key=abs) * 1e3)
+
+
+def iq_startup(folder):
+    """Start-up of the pair: bias, both IF common modes and the four LO phases.
+
+    The quadrature has settled when each of the divider's four outputs
+    swings rail to rail in every LO period, as lo_startup_us of the single
+    channel. Over the last FINAL_WINDOW, LO_Q must lead LO_I by 90 +- 45
+    degrees at 900 MHz, else the order is wrong and the run fails; the
+    quadrature bench holds its accuracy.
+    """
+    plot = transient(folder, "iq_startup.raw")[0]
+    time = rawfile.vector(plot, "time")
+    supply = rawfile.vector(plot, "vdd")
+    crossing = signals.crossing(time, supply, SUPPLY_CROSSING)
+
+    bias = rawfile.vector(plot, "xdut.xbias.rtop")
+    commons = [(rawfile.vector(plot, positive) + rawfile.vector(plot, negative)) / 2
+               for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn"))]
+    bias_settled = signals.settling_time(time, bias, crossing, SETTLE_TOLERANCE, final_window=FINAL_WINDOW)
+    common_settled = [signals.settling_time(time, common, crossing, SETTLE_TOLERANCE, final_window=FINAL_WINDOW)
+                      for common in commons]
+
+    final = float(np.mean(supply[time >= time[-1] - FINAL_WINDOW]))
+    phases = {name: rawfile.vector(plot, f"xdut.{name}") for name in ("lip", "lin", "lqp", "lqn")}
+    swings = [signals.swing_start(time, trace, crossing, SWING_LOW * final, SWING_HIGH * final, 1 / F_LO)
+              for trace in phases.values()]
+    start, stop = time[-1] - FINAL_WINDOW, time[-1]
+    lo_i = signals.tone(time, phases["lip"] - phases["lin"], F_LO, start, stop)
+    lo_q = signals.tone(time, phases["lqp"] - phases["lqn"], F_LO, start, stop)
+    lead = math.degrees(np.angle(lo_q / lo_i))
+    if not 45 < lead < 135:
+        raise ValueError(f"LO_Q leads LO_I by {lead:.1f} degrees at the end of the run, not about 90")
+
+    quadrature_settled = signals.worst(swings, "max")
+    show("bias_settle_us", bias_settled * 1e6)
+    show("common_mode_settle_us", signals.worst(common_settled, "max") * 1e6)
+    show("quadrature_settle_us", quadrature_settled * 1e6)
+    show("startup_us", signals.worst([bias_settled, *common_settled, quadrature_settled], "max") * 1e6)
+
+
 BENCHES = {
     "gain": gain,
     "step": step,
@@ -316,6 +384,8 @@ BENCHES = {
     "cmstep": cmstep,
     "compression": compression,
     "ifresponse": ifresponse,
+    "iq": iq_pair,
+    "iq_startup": iq_startup,
 }
 
 
