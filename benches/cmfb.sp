@@ -4,6 +4,7 @@ nipreuse cmfb bench: common-mode loop gain in each switch state
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp
@@ -19,6 +20,7 @@ nipreuse cmfb bench: common-mode loop gain in each switch state
 * Blocks
 vvdd   vdd   0     {vdd}
 xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  nip_bias
+xterm  rfp   rfn   0     nip_term
 xgm    vdd   0     rfp   rfn   gnp   gnn   x     xn    ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   0     gnp   gnn   gpp   gpn   lbp   lbn   ifp   ifn   nip_core
 xquad  vdd   0     ifp   ifn   g0    g1    nip_quad

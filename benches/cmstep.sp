@@ -4,6 +4,7 @@ nipreuse cmstep bench: IF common-mode settling after power-up and after a step
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

@@ -4,6 +4,7 @@ nipreuse gain bench: 905 MHz to 5 MHz at the top code
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

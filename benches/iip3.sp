@@ -4,6 +4,7 @@ nipreuse iip3 bench: two tones at 910 and 915 MHz, top code
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

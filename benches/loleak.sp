@@ -4,6 +4,7 @@ nipreuse LO leakage bench: 900 MHz at the RF pins with the RF source off
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

@@ -4,6 +4,7 @@ nipreuse selftest bench: loopback self-test run by the sequencer's RTL
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

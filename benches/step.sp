@@ -4,6 +4,7 @@ nipreuse step bench: conversion gain at each gain code
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

@@ -34,7 +34,7 @@ CODES = (2, 1, 0)
 # Devices behind the switches reach the IF directly; the rest of the DUT is
 # ahead of them and is commuted by the square wave.
 IF_BLOCKS = ("xquad.", "xdet.", "xgm.xsp", "xgm.xsn")
-RF_BLOCKS = ("xbias.", "xgm.", "xcore.")
+RF_BLOCKS = ("xbias.", "xterm.", "xgm.", "xcore.")
 
 
 @dataclasses.dataclass

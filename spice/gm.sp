@@ -1,12 +1,10 @@
 * ---------------------------------------------------------------------------
-* gm.sp   RF termination, gate bias and common-mode feedback
+* gm.sp   RF coupling, gate bias and common-mode feedback
 * ---------------------------------------------------------------------------
+* The RF pins' termination is nip_term, one for every transconductor that
+* shares the pins.
 
 .subckt nip_gm vdd vss rfp rfn gnp gnn gpp gpn ifp ifn ibn ibcm ibota
-
-* RF termination, centre tap grounded
-xrtp   rfp   vss   vss   sky130_fd_pr__res_high_po w=16 l=1.2    $ 50 ohm, wide for the head resistance
-xrtn   rfn   vss   vss   sky130_fd_pr__res_high_po w=16 l=1.2    $ 50 ohm
 
 * Coupling to the transconductor gates
 xcnp   rfp   gnp         sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 27x the NMOS gate (74 fF)

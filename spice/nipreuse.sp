@@ -2,7 +2,8 @@
 * nipreuse.sp   top level of the down-converter
 * ---------------------------------------------------------------------------
 * The blocks are separate cells, so a deck that includes this file also
-* includes bias.sp, gm.sp, core.sp, quad.sp, lobuf.sp, atten.sp and det.sp.
+* includes bias.sp, term.sp, gm.sp, core.sp, quad.sp, lobuf.sp, atten.sp and
+* det.sp.
 
 .subckt nipreuse vdd vddlo vss rfp rfn lop lon ifp ifn g0 g1 g2 test loop pad tp tn clk det
 
@@ -10,6 +11,7 @@
 xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test                    nip_bias
 
 * Signal path
+xterm  rfp   rfn   vss                                                       nip_term
 xgm    vdd   vss   rfp   rfn   gnp   gnn   gpp   gpn   ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   vss   gnp   gnn   gpp   gpn   lbp   lbn   ifp   ifn               nip_core
 xquad  vdd   vss   ifp   ifn   g0    g1                                        nip_quad

@@ -11,6 +11,7 @@
 * Blocks
 vvdd   vdd   0     {vdd}
 xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  nip_bias
+xterm  rfp   rfn   0     nip_term
 xgm    vdd   0     rfp   rfn   gnp   gnn   gpp   gpn   ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   0     gnp   gnn   gpp   gpn   lbp   lbn   quadp quadn nip_core
 xquad  vdd   0     ifp   ifn   g0    g1    nip_quad

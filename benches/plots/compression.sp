@@ -4,6 +4,7 @@ nipreuse compression bench: conversion gain against RF level
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp

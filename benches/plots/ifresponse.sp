@@ -4,6 +4,7 @@ nipreuse IF response bench: conversion gain against IF frequency
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp
 .include spice/quad.sp
