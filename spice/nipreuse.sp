@@ -2,14 +2,17 @@
 * nipreuse.sp   top level of the down-converter
 * ---------------------------------------------------------------------------
 * The blocks are separate cells, so a deck that includes this file also
-* includes bias.sp, gm.sp, core.sp, quad.sp, lobuf.sp, atten.sp and det.sp.
+* includes bias.sp, term.sp, gm.sp, core.sp, quad.sp, lobuf.sp, atten.sp and
+* det.sp.
 
 .subckt nipreuse vdd vddlo vss rfp rfn lop lon ifp ifn g0 g1 g2 test loop pad tp tn clk det
 
 * Bias
-xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test                    nip_bias
+* The _q outputs are for the I/Q pair's second channel and stay open here.
+xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test  ibn_q ibcm_q ibota_q nip_bias
 
 * Signal path
+xterm  rfp   rfn   vss                                                       nip_term
 xgm    vdd   vss   rfp   rfn   gnp   gnn   gpp   gpn   ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   vss   gnp   gnn   gpp   gpn   lbp   lbn   ifp   ifn               nip_core
 xquad  vdd   vss   ifp   ifn   g0    g1                                        nip_quad
