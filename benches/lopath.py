@@ -141,11 +141,13 @@ def quadrature(folder):
         phase_error = NOT_DIVIDING_DEG
     show("phase_error_deg", phase_error)
 
+    # A phase that never rises in the window is stuck: its duty is taken over
+    # whole LO periods from the window's start, 0 or 100%, so that a divider
+    # that does not divide still prints every figure and fails its row.
     duties = []
     for phase in PHASES:
-        if len(edges[phase]) == 0:
-            raise ValueError(f"{phase} never rises in the window")
-        duties.append(100 * duty(time, rawfile.vector(plot, phase), level, edges[phase][0], lo_period))
+        first = edges[phase][0] if len(edges[phase]) else start
+        duties.append(100 * duty(time, rawfile.vector(plot, phase), level, first, lo_period))
     show("duty_pct", max(duties, key=lambda value: abs(value - 50)))
 
     # Buffer and divider with drivers are on two sources at one voltage

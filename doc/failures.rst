@@ -105,6 +105,29 @@ an ideal LO square wave unless a bench is named.
    windows therefore start at 0.55 us, 0.05 us after the slowest corner
    settles, and the target stays in the pending list.
 
+1.13 NMOS current held flat, gain spread widened
+   The constant-gm ibn runs the core's NMOS transconductors at 0.787 mA per
+   side at ss_cold and 1.317 mA at ff_hot against 1.0 mA (nmos_current
+   bench, current through the core's own vss, extracted core, commit
+   01d539c). For the I/Q pair, ibn was made temperature-stable
+   (a I_B - b I_diode with a = 3.55, b = 2.75) and the replica's drain
+   compensated in nip_gm (about 4 uA taken through 265 kohm), which held
+   the current at 0.926 to 1.086 mA over the five corners (commit
+   3156354). The conversion gain then ran from 21.92 dB (ff_hot) to
+   25.28 dB (ss_cold) against 22.57 to 24.65 dB, a spread of 3.35 dB
+   against 2.09 dB, because the old current's rise at ff_hot had made up
+   for the faster corner's lower gain. The self-test's loopback level
+   follows the gain, so at ss_cold the weakened margin would fall by about
+   0.63 dB (least 0.40 dB over the mismatch samples before) and the
+   one-step-low catch would keep about 0.39 dB nominal, and at ff_hot the
+   own-level margin would fall by about 0.64 dB (estimates from the gain
+   bench's moves, not self-test runs). The gain bench's common mode at
+   ss_hot also drifted 18.8 mV across its window against 1.9 mV. The repair
+   was taken out again: ibn is constant-gm, and the Q outputs are copies of
+   the I outputs. The pending list keeps the NMOS current with its best
+   figures; holding it flat needs the self-test's loopback level or trip
+   point to follow the gain over the corners first (datasheet, section 6).
+
 2 Bias
 ------
 
@@ -185,8 +208,9 @@ Figures are from the LO buffer's own bench
 
 3.1 Buffer latched at ss_cold
    A 0.42/1 um first inverter had a gain of about 1 at 900 MHz, and the
-   antiphase hold pair latched one output low. The first stage is now
-   2/6 um.
+   antiphase hold pair latched one output low. The first stage was made
+   2/6 um, and is 8/24 um since the I/Q pair's 1.80 GHz clock (section
+   9.1).
 
 3.2 Duty cycle of 45.7% with mismatch at ss_cold
    The first stage's small swing exposed the trip-point offset of the
@@ -687,3 +711,51 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    transistors. The full circuit was not run with the loop held. The model
    keeps the held quad, so its IIP3 reads about 1 dB low, on the safe side
    of the stretch limit, and the departure is stated with the model.
+
+9 I/Q pair
+----------
+
+Figures are from the pair's quadrature bench (``benches/quadrature.sp``,
+LO buffer and divider as schematic into the gates of two extracted cores,
+0.3 V LO at 1.80 GHz) with eight mismatch samples, unless named.
+
+9.1 LO buffer's skew at 1.80 GHz
+   At ss_cold the 1.62 V supply is below the two thresholds' sum, so the
+   self-biased first stages run in weak inversion and their mismatch sets
+   the skew between ckp's and ckn's rising edges, which the divider turns
+   into I/Q phase error. The 900 MHz buffer (first stages 2/6 um) gave a
+   sigma of 15 degrees at ss_cold (worst -40 degrees); first and second
+   stages of 4/12 um gave 2.6 degrees; both at 8/24 um gave 1.73 degrees
+   but 1.86 mA of LO path current at tt, over the 1.8 mA limit. The first
+   stage is now 8/24 um into a 4/12 um second stage, with 390 fF of
+   coupling and a minimum antiphase hold at stage three, and its last
+   stage 4/10 um for the divider's clock inputs (commit 74c3278): sigma
+   1.59 degrees at ss_cold and 1.687 mA at tt (commit 46216d1).
+
+9.2 Phase error of -3.33 degrees at ss_cold
+   Sample 8 of 8 at ss_cold reads -3.33 degrees against the limit of
+   3 degrees (commit 46216d1); the other corners are met, ss_hot with
+   0.27 degrees to spare. Copies of the run decks with the inner nodes
+   saved put 1.04 degrees rms on the buffer's four stages (2.46 degrees
+   in sample 8, all four stages the same way) and 0.92 degrees rms on the
+   divider, half in the latch and half in the drivers' first inverters.
+   Four attempts, each on a copy of 46216d1, eight samples at ss_cold and
+   the nominal part at tt, were run and taken out again:
+
+   1. Antiphase hold at stage three doubled (0.84/2.52 um): worst -3.23
+      degrees, sigma 1.55, 1.719 mA at tt, no latching at 0.2 V of LO.
+   2. Divider's clock inverters 2/6 um instead of 1/3 um: worst -3.46
+      degrees, sigma 1.64, 1.728 mA; the divider's part did not shrink.
+   3. Hold at stage two, 0.84/2.52 um: worst -3.14 degrees, sigma 1.48,
+      1.730 mA; it changes the 900 MHz channel, whose rows were not run
+      on it.
+   4. Hold at stage two, 1.68/5.04 um: worst -3.03 degrees, sigma 1.42,
+      1.803 mA, over the LO path's 1.8 mA limit.
+
+   Each hold gains 0.1 to 0.3 degrees for 0.03 to 0.12 mA at tt, with
+   0.11 mA left under the limit, so the row stays in the pending list.
+   The levers left are a loop that returns the third stage's mean to the
+   input's bias (about 0.65 degrees of the buffer's 1.04), and current
+   taken back from the drivers for larger latches and first driver
+   inverters.
+

@@ -5,11 +5,11 @@
 .subckt nip_bias vdd vss ibn ibcm ibota ibdet ithr test ibn_q ibcm_q ibota_q
 
 * The _q outputs feed the second channel of nipreuse_iq. The single channel
-* leaves them open. An open ibota_q rises to vdd and its mirror falls into
-* triode with no current. ibn_q and ibcm_q are differences, whose sinks
-* would still draw from vdd, so each open output rises to vdd and turns off
-* its own sink (xnennq, xnencmq). None of them then draws current or moves
-* pgate, pcasc, ncasc, ngate or ctat.
+* leaves them open. An open ibn_q or ibota_q rises to vdd and its mirror
+* falls into triode with no current. ibcm_q is a difference, whose sink
+* would still draw from vdd, so the open output rises to vdd and turns off
+* its own sink (xnencmq). None of them then draws current or moves pgate,
+* pcasc, ncasc, ngate or ctat.
 
 * beta multiplier, K = 4
 xpm1      top1     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; gm/ID 15 at 0.25 uA/um, L=1 for gm/gds 96 and matching
@@ -46,29 +46,18 @@ xrctat    ctat     vss      vss           sky130_fd_pr__res_high_po w=1     l=38
 xptest    test_b   test     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; logic only
 xntest    test_b   test     vss      vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; logic only
 
-* ibn, temperature-stable
-* a x I_B - b x I_diode, as ibcm, with a and b set for a flat NMOS current
-* in the core from -40 to 85 C. A constant-gm ibn ran the core at 0.79 mA
-* at ss_cold and 1.32 mA at ff_hot. nip_gm takes about 4 uA of it for its
-* replica's drain compensation, so the replica still gets about 20 uA.
-xpmn      sumn     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=141.8 l=1    nf=16 ad=20.561 as=23.131 pd=146.44 ps=164.75 ; a = 3.55, a/b sets the drift
-xnccn     sumn     ncasc    sinkn    vss  sky130_fd_pr__nfet_01v8  w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; as xnccm, twice the current
-xnsn      sinkn    ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=27.5  l=2    nf=22 ad=3.988  as=4.35   pd=33.88  ps=36.96  ; b = 2.75, fingers as xnctat
-xpcn      ibn      pcasc    sumn     vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; cascode
+* ibn, constant-gm
+* The core's NMOS current follows this reference: 0.79 mA per side at
+* ss_cold and 1.32 mA at ff_hot (nmos_current bench). A temperature-stable
+* ibn with the replica's drain compensated held it within 10% of 1.0 mA,
+* but widened the gain's spread over the corners from 2.1 to 3.4 dB, which
+* the self-test's window cannot take (design failures, section 1.13).
+xpmn      topn     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9  ; 2 I_B
+xpcn      ibn      pcasc    topn     vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; cascode, 0.13% over the load range
 
 * ibn_q, copy for the second channel
-* An open output would still pass the sink's b x I_diode from vdd, so the
-* output's own level gates the sink. A load holds ibn_q at its VGS, xpsnq
-* conducts and lifts loadnq to vdd, and xnennq passes the sink's current.
-* An open output rises to vdd, xpsnq turns off, xnpnq pulls loadnq down and
-* the sink stops.
-xpmnq     sumnq    pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=141.8 l=1    nf=16 ad=20.561 as=23.131 pd=146.44 ps=164.75 ; as xpmn
-xpsnq     loadnq   ibn_q    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; senses the load, 0.7 V of VSG at ss_cold
-xnpnq     loadnq   ngate    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; 0.09 uA pull-down, 1/114 of xn1
-xnccnq    sumnq    ncasc    ennq     vss  sky130_fd_pr__nfet_01v8  w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; as xnccn
-xnennq    ennq     loadnq   sinknq   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; about 200 ohm at VGS 1.3 V, 3 mV off the sink's drain
-xnsnq     sinknq   ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=27.5  l=2    nf=22 ad=3.988  as=4.35   pd=33.88  ps=36.96  ; as xnsn
-xpcnq     ibn_q    pcasc    sumnq    vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; as xpcn
+xpmnq     topnq    pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9  ; as xpmn
+xpcnq     ibn_q    pcasc    topnq    vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; as xpcn
 
 * ibota, constant-gm
 xpmota    topota   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; I_B
@@ -89,12 +78,15 @@ xnccm     sumcm    ncasc    sinkcm   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5
 xnscm     sinkcm   ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=16.25 l=2    nf=13 ad=2.537  as=2.537  pd=21.56  ps=21.56  ; b = 1.63, fingers as xnctat
 xpccm     ibcm     pcasc    sumcm    vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; cascode
 
-* ibcm_q, copy for the second channel, its sink gated as ibn_q's
+* ibcm_q, copy for the second channel
+* A load holds ibcm_q at its VGS, xpscmq conducts and lifts loadcmq to vdd,
+* and xnencmq passes the sink's current. An open output rises to vdd,
+* xpscmq turns off, xnpcmq pulls loadcmq down and the sink stops.
 xpmcmq    sumcmq   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=69.2  l=1    nf=8  ad=10.034 as=12.542 pd=71.52  ps=89.4   ; as xpmcm
-xpscmq    loadcmq  ibcm_q   vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpsnq
-xnpcmq    loadcmq  ngate    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; as xnpnq
+xpscmq    loadcmq  ibcm_q   vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; senses the load, 0.7 V of VSG at ss_cold
+xnpcmq    loadcmq  ngate    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; 0.09 uA pull-down, 1/114 of xn1
 xnccmq    sumcmq   ncasc    encmq    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; as xnccm
-xnencmq   encmq    loadcmq  sinkcmq  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xnennq at half its current
+xnencmq   encmq    loadcmq  sinkcmq  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; about 400 ohm at VGS 1.3 V, a few mV off the sink's drain
 xnscmq    sinkcmq  ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=16.25 l=2    nf=13 ad=2.537  as=2.537  pd=21.56  ps=21.56  ; as xnscm
 xpccmq    ibcm_q   pcasc    sumcmq   vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; as xpccm
 

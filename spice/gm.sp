@@ -18,18 +18,6 @@ xcpn   rfn   gpn         sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 xmrep  ibn   ibn   vss   vss   sky130_fd_pr__nfet_01v8 w=1.38 l=0.25
 + ad=0.42 as=0.42 pd=3.48 ps=3.48                               $ 20 uA sets 1.0 mA per side, gm/ID 10
 xcnb   ibn   vss         sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, keeps each side's RF off the other
-
-* Replica drain compensation
-* The core's NMOS drains sit at vdd less one switch VGS, the replica's at its
-* own VGS, and the core's current rises about 19%/V with its drain. xms takes
-* (vdd - VGS) / 265k from the replica's 20 uA, so the replica loses current
-* as the core's drains rise, with vdd, with a low threshold and with low
-* resistors.
-xrsd   vdd   sd    vss   sky130_fd_pr__res_high_po w=0.5 l=390.6 $ 265k, 19%/V of the replica's current per volt
-xmsd   sd    sd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                             $ 4 uA at tt
-xms    ibn   sd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                             $ copy of xmsd, L=1 keeps its drain error small
 xrgnp  ibn   gnp   vss   sky130_fd_pr__res_high_po w=1 l=29.6    $ 10k, 20 ns with the coupling cap
 xrgnn  ibn   gnn   vss   sky130_fd_pr__res_high_po w=1 l=29.6    $ 10k
 
