@@ -759,3 +759,19 @@ LO buffer and divider as schematic into the gates of two extracted cores,
    taken back from the drivers for larger latches and first driver
    inverters.
 
+9.3 Gain imbalance of -0.77 to +0.57 dB with mismatch
+   The iq bench at tt with eight mismatch samples (commit 67ef94b, cores
+   extracted) read a gain of I over Q of -0.77 to +0.57 dB against the
+   limit of 0.2 dB, 6 of 8 outside, and an image rejection of 27.1 dB in
+   the worst sample; the nominal part reads 0.005 dB. Each channel has its
+   own NMOS gate-bias replica (1.38/0.25 um), mirrors, transconductors,
+   quad and load, so the two gains carry independent mismatch although one
+   reference feeds both. Attempt 1, on a copy: the replica made four
+   parallel copies of the same device with four times the current (80 uA,
+   so the same density), which halves its threshold spread. Six samples
+   gave -0.55 to +0.59 dB (the added devices move the draws, so these are
+   other parts), no clear gain on the spread, and the IF common mode
+   drifted 33 mV across the window against 2 mV, so it was taken out. The
+   replica is therefore not the main source. Which block is has not been
+   separated; the pending list keeps the row.
+
