@@ -31,7 +31,7 @@ The block diagram below shows the signal path and the loopback path.
                [nip_atten: pad, taps]--pass switch (loop & g[k])
                                                         |
                                                         v
-    rfp,rfn ---+--[nip_gm: 2x50R term, AC coupling, gate bias, CMFB]
+    rfp,rfn ---+--[nip_term: 2x50R]--[nip_gm: AC coupling, gate bias, CMFB]
                              | gnp gnn (NMOS gates)   gpp gpn (PMOS gates)
                              v
                     [nip_core: Mn+ Mn- Mp+ Mp- | quad M1..M4]
@@ -58,11 +58,15 @@ the sequencer in SystemVerilog.
    * - nip_bias
      - spice/bias.sp
      - Cascoded beta multiplier with start-up, mirror outputs and a
-       temperature-stable threshold current
+       temperature-stable threshold current; a second set of outputs for
+       the I/Q pair's Q channel, left open here
+   * - nip_term
+     - spice/term.sp
+     - 100 ohm differential termination, centre tap grounded
    * - nip_gm
      - spice/gm.sp
-     - 100 ohm termination, AC coupling and gate bias of the
-       transconductors, CMFB amplifier with slew boost
+     - AC coupling and gate bias of the transconductors, CMFB amplifier
+       with slew boost
    * - nip_core
      - spice/core.sp
      - NMOS and PMOS transconductors and the switching quad, drawn as a
@@ -72,7 +76,8 @@ the sequencer in SystemVerilog.
      - IF load resistors and capacitors, shunts of the two lower codes
    * - nip_lobuf
      - spice/lobuf.sp
-     - Self-biased inverter-chain LO buffer
+     - Self-biased inverter-chain LO buffer, sized for the I/Q pair's
+       1.80 GHz clock and run here at 900 MHz
    * - nip_atten
      - spice/atten.sp
      - Loopback attenuator with a switched pad, one tap a code and NMOS

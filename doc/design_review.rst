@@ -473,7 +473,83 @@ what was done under it.
      - The README's CI table gives each bench's processor time a run at tt
        with its runs in CI, 11,947 s in all against 12,414 s measured in
        the CI run of abbc9f6. The cuts taken save about 120 s (the iip3
-       step); the start-up bench is unchanged.
+       step); the start-up bench is unchanged. After the CI run of c4da7b7
+       the iip3 bench runs at reltol 1e-5 (1075 s a run), and the table
+       sums to 12,567 s (design failure 6.15).
+
+1.5 Review of the I/Q pair's plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A reviewer read the plan of the I/Q pair (architecture, section 8) with
+runs of the 900 MHz LO buffer at 1.81 GHz and a feasibility run of a
+static divider outside the project. The table below keeps its five
+findings with the run or test that covers each in the pair's first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 9 26 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Check
+     - Status
+   * - IQ1
+     - A loopback at 6.02 dB over the trip point, weakened by 6.02 dB,
+       left no window for a good part and a one-step fault.
+     - serious
+     - Loopback re-centred, the weakened strobe through one pad below the
+       step, strobes absent, weakened, own level.
+     - selftest bench at every corner, make coverage
+     - The single channel's self-test: pass_mask = 7 at the five corners
+       in the CI runs, and 25 of 25 faults caught by make coverage at
+       ss_cold and ff_hot (commit d7a9a3d). The pair's own loopback is not
+       built; it comes with the drawn pair (architecture, section 8.2).
+   * - IQ2
+     - The 900 MHz LO buffer at 1.81 GHz and ss_cold latched from 0.15 to
+       0.2 V, skewed by 9 degrees from 0.25 V and swung 0.67 V from 0.3 V.
+     - serious
+     - First stage redesigned for 1.81 GHz; every row at 0.3 V, the phase
+       error at 0.2 V recorded.
+     - quadrature bench at every corner with mismatch, iq_toggle at 2.2 GHz
+     - The redesigned buffer (first stage 8/24 um) gives a nominal phase
+       error under 0.03 degrees at every corner and 0.00005 degrees at
+       0.2 V at ss_cold, and the divider divides at 2.2 GHz from all four
+       states (commit 46216d1). With mismatch ss_cold reaches -3.33
+       degrees against 3 (design failure 9.2); pending.
+   * - IQ3
+     - The LO path would draw about 1.5 mA and the pair 6.8 mA on ff,
+       against a 1.5 mA and 6.5 mA budget.
+     - serious
+     - Budget stage by stage; LO path 1.3 mA target, 1.8 mA limit; pair
+       5.6 mA target, 7.0 mA limit on each process.
+     - quadrature (lo_idd_ma), iq_idd
+     - LO path 1.687 mA at tt (buffer 0.940, latches 0.238, drivers 0.508;
+       commit 46216d1), within its limit and over its target; the pair
+       6.72 mA on the ff process at 1.8 V and 27 C (commit 61b4b1c).
+   * - IQ4
+     - The iq bench with every corner and sample would take CI over 30
+       minutes, and the pair's start-up cannot fit.
+     - moderate
+     - iq at tt, ss_cold, ff_hot and 8 samples at tt; CPU measured before
+       it joins CI; full mismatch and start-up as recorded make targets.
+     - CI wall time recorded
+     - The pair's benches take about 3,500 s in CI (pair record, section
+       6); make iq-mismatch and make iq-startup run outside CI (pair
+       record, section 7). CI's time is in the pair record and the README.
+   * - IQ5
+     - The slave's true outputs would make Q lead I at the IF and put the
+       wanted tone at -5 MHz of I + jQ.
+     - moderate
+     - Q drivers take the slave's inverted outputs; the bench checks the
+       sign of the wanted tone.
+     - iq bench, measurement tests
+     - nip_lodiv drives Q from the slave's inverted outputs; the iq bench
+       reads the wanted tone at +5 MHz (image rejection 49.9 to 73.9 dB
+       nominal), its post step prints nothing and fails when the wanted
+       tone is not the larger, and tests/cases/test_iq.py checks a swapped
+       pair fails (pytest, 151 passed).
 
 2 Departures from the plan's budgets
 ------------------------------------

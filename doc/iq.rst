@@ -1,0 +1,392 @@
+.. ---------------------------------------------------------------------------
+.. iq.rst   design record of the I/Q pair nipreuse_iq
+.. ---------------------------------------------------------------------------
+
+nipreuse_iq I/Q pair
+====================
+
+1 Description
+-------------
+
+nipreuse_iq places two channels of the down-converter, each a
+transconductor (nip_gm), a drawn core (nip_core) and a quad load
+(nip_quad), behind one RF termination (nip_term), and drives them from one
+LO path: the self-biased LO buffer (nip_lobuf) clocked at 1.80 GHz, twice
+the LO frequency, into a static master-slave divide-by-two (nip_lodiv)
+that gives the four phases at 900 MHz. One bias block (nip_bias) feeds
+both channels from one reference. Each channel keeps its own CMFB loop.
+The architecture (section 8, I/Q pair) sets the plan, and the design
+review's rows IQ1 to IQ5 its repairs. This is a first cut: its rows are
+the project's own and live in ``signoff/iq.toml``, with the limits of the
+architecture (section 8.3), written once at the start and never eased.
+The pair's loopback self-test is not built; it comes with a drawn pair.
+
+The pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V analog supply and ground
+   * - vddlo
+     - supply
+     - LO path supply (buffer, divider and drivers)
+   * - rfp, rfn
+     - input
+     - RF input, 100 ohm differential, shared by both channels
+   * - lo2p, lo2n
+     - input
+     - LO at 1.80 GHz, AC-coupled, 0.3 V peak from 50 ohm per side
+   * - ifip, ifin
+     - output
+     - I channel IF, 5 MHz
+   * - ifqp, ifqn
+     - output
+     - Q channel IF, 5 MHz, lagging I by 90 degrees for an RF above the LO
+   * - g0, g1, g2
+     - input
+     - Gain code, one-hot, to both quads
+
+2 Blocks
+--------
+
+The table below lists the new and changed cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Cell
+     - File
+     - Contents
+   * - nip_term
+     - spice/term.sp
+     - 2 x 50 ohm res_high_po, centre tap grounded, moved out of nip_gm;
+       both tops instantiate it
+   * - nip_gm
+     - spice/gm.sp
+     - AC coupling, gate bias and CMFB, without the termination
+   * - nip_lobuf
+     - spice/lobuf.sp
+     - First stage 8/24 um into a 4/12 um second stage, 390 fF coupling,
+       minimum antiphase hold at stage three, last stage 4/10 um; the single
+       channel runs it at 900 MHz
+   * - nip_lodiv
+     - spice/lodiv.sp
+     - Two differential transmission-gate latches, the master clocked by
+       ckp alone and the slave by ckn alone, each with its own clock
+       inverter; the Q drivers take the slave's inverted outputs; four
+       drivers (1/3 then 4/12 um), each for one quad's two gates
+   * - nip_bias
+     - spice/bias.sp
+     - A second set of outputs (ibn_q, ibcm_q, ibota_q) for the Q channel
+       from the same beta multiplier; an open ibcm_q turns its own sink
+       off, so the single channel draws nothing through the open outputs
+   * - nipreuse_iq
+     - spice/nipreuse_iq.sp
+     - The top of the pair, not a listed cell
+
+3 Design
+--------
+
+3.1 Quadrature
+~~~~~~~~~~~~~~
+
+The master latch becomes transparent on ckp's rising edge and the slave
+on ckn's, so the I phases change at ckp's rising edges and the Q phases at
+ckn's, and the I/Q phase depends on the skew between the two rising edges
+and not on either clock's duty. The slave changes a quarter LO period after
+the master; its inverted outputs drive the Q quad, so LO_Q leads LO_I by
+90 degrees and, for an RF above the LO, Q lags I at the IF and the wanted
+tone lies at +5 MHz of I + jQ (review IQ5). Every state of the two latches
+lies on the one cycle, so the order does not depend on the starting state;
+the iq_toggle bench starts four copies of the path from the four states.
+
+One picosecond of skew is 0.32 degrees at 900 MHz. At ss_cold the 1.62 V
+supply is below the two thresholds' sum, and the buffer's self-biased
+first stages run in weak inversion, where their mismatch sets most of the
+skew. The first stage was made 8/24 um for its area, with a half-size
+second stage so that it swings further (design failures, section 9.1).
+
+3.2 Bias
+~~~~~~~~
+
+Both channels' transconductor, CMFB and amplifier currents are mirrored
+from one beta multiplier. The NMOS transconductor current still follows
+the constant-gm reference, 0.787 mA per side at ss_cold and 1.317 mA at
+ff_hot: a temperature-stable reference held it within 10% of 1.0 mA but
+widened the gain's spread over the corners by 1.3 dB, which the single
+channel's self-test cannot take (design failures, section 1.13; pending
+list).
+
+4 Budgets and results
+---------------------
+
+The table below sets each budget of the architecture (section 8.3)
+against the first cut's figures, from the pair's configuration in the CI
+run of commit e9246f5 on a clean clone (``signoff run signoff/iq.toml``,
+SIGNOFF OPEN). The buffer, divider, bias, transconductors and quads are
+schematic and the two cores extracted in every bench that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 20 26 16
+
+   * - Quantity (row)
+     - Target
+     - Limit
+     - First cut
+     - Run
+   * - Conversion gain, each channel, top code (iq_gain_i, iq_gain_q)
+     - 23.5 dB typical
+     - >= 20 dB at tt, ss_cold, ff_hot
+     - 22.66 to 24.82 dB (I 22.656, Q 22.659 at ff_hot)
+     - iq bench, CI run of e9246f5
+   * - Gain imbalance, 8 samples at tt (iq_imbalance)
+     - <= 0.1 dB
+     - <= 0.2 dB
+     - -0.77 to +0.57 dB, 6 of 8 outside; 0.005 dB nominal. Not met
+     - iq bench, CI run of e9246f5
+   * - Phase error at the IF, 8 samples at tt (iq_phase_error)
+     - <= 1.5 deg
+     - <= 3 deg
+     - -1.20 to +0.11 deg
+     - iq bench, CI run of e9246f5
+   * - Image rejection, nominal (iq_irr)
+     - >= 35 dB
+     - >= 30 dB at tt, ss_cold, ff_hot
+     - 49.9 dB (ss_cold) to 73.9 dB (ff_hot)
+     - iq bench, CI run of e9246f5
+   * - Image rejection, 8 samples at tt (iq_irr_mismatch)
+     - >= 35 dB
+     - >= 30 dB
+     - 27.1 to 40.8 dB, 3 of 8 under. Not met
+     - iq bench, CI run of e9246f5
+   * - LO phase error at the quad gates, 8 samples at every corner
+       (quadrature_phase_error)
+     - <= 1.5 deg
+     - <= 3 deg
+     - -3.33 deg at ss_cold (sample 8); -2.73 to +2.07 deg at ss_hot,
+       within 1.62 deg at the others. Not met at ss_cold
+     - quadrature bench, CI run of e9246f5
+   * - LO phase error at 0.2 V of LO, ss_cold (stretch row)
+     - recorded
+     - 3 deg, not gated
+     - 0.00005 deg, nominal
+     - quadrature bench, CI run of e9246f5
+   * - Divider at 2.2 GHz, ss_cold (divider_toggle)
+     - divides
+     - divides from every state
+     - divides_correctly = 1, four starting states
+     - iq_toggle bench, CI run of e9246f5
+   * - LO path current at tt (lo_path_current)
+     - <= 1.3 mA
+     - <= 1.8 mA
+     - 1.687 mA. Target not met
+     - quadrature bench, CI run of e9246f5
+   * - Supply of the pair, 1.8 V and 27 C (iq_supply_current)
+     - <= 5.6 mA typical
+     - <= 7.0 mA on each process
+     - 5.64 to 6.72 mA, the greatest on the ff process
+     - iq_idd bench, CI run of e9246f5
+   * - Input match at 905 MHz (iq_input_match)
+     - <= -18 dB
+     - <= -15 dB
+     - -18.58 dB (tt) to -17.13 dB (ff_hot). Target not met at ff_hot
+     - iq_s11 bench (.ac estimate), CI run of e9246f5
+   * - Start-up on a 10 us ramp
+     - as the single channel
+     - 2 us, recorded, not gated
+     - see section 7
+     - make iq-startup
+
+The iq bench's IF common mode drifted 13.5 mV across its window at
+ss_cold, against 2 mV at tt and 0.2 mV at ff_hot: the pair settles more
+slowly there than the single channel, whose benches start the same window
+at 0.55 us. No row reads the drift.
+
+5 LO path, stage by stage
+-------------------------
+
+The table below gives the LO path's current at each stage, from the
+quadrature bench at tt (commit 46216d1, 0.3 V LO at 1.80 GHz into two
+extracted cores' gates), against the architecture's estimate. The latches'
+share was taken from a copy of the divider with its drivers on a supply of
+their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - Estimate (mA)
+     - tt (mA)
+     - ss_cold, ff_hot (mA)
+   * - Buffer at 1.80 GHz, into the divider's clocks
+     - 0.84
+     - 0.940
+     - 0.652, 1.850
+   * - Latches with their clock inverters
+     - 0.13
+     - 0.238
+     - 0.654, 0.853 (with the drivers)
+   * - Four drivers
+     - 0.68
+     - 0.508
+     -
+   * - Whole LO path
+     - about 1.5 (target 1.3, limit 1.8)
+     - 1.687
+     - 1.307, 2.704
+
+The path meets its 1.8 mA limit at tt and misses the 1.3 mA target. The
+skew's sources at ss_cold, from copies of the run decks with the inner
+nodes saved (seven of the eight samples), are given below as the rms over
+the samples of each stage's I-minus-Q delay less the nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Stage
+     - rms (deg)
+     - Sample 8 (deg)
+   * - Buffer stage 1
+     - 0.29
+     - -0.62
+   * - Buffer stage 2
+     - 0.52
+     - -0.95
+   * - Buffer stage 3
+     - 0.31
+     - -0.61
+   * - Buffer stage 4
+     - 0.23
+     - -0.27
+   * - Latch
+     - 0.50
+     - -0.54
+   * - Driver, first inverter
+     - 0.46
+     - -0.12
+   * - Driver, output stage
+     - 0.28
+     - -0.13
+   * - Buffer, all stages
+     - 1.04
+     - -2.46
+   * - Divider, all stages
+     - 0.92
+     - -0.79
+
+The divider's phases run a duty of 53.6% (tt) to 56.8% (ss_cold), because
+a latch's rising and falling outputs take different paths; no row limits
+it, and the I/Q phase does not depend on it.
+
+6 Benches and CI
+----------------
+
+The table below lists the pair's benches, their runs in CI and the
+processor time of one run at tt, measured alone with ``/usr/bin/time``
+around ``signoff sim signoff/iq.toml BENCH --corner tt`` (one run each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 16 16
+
+   * - Bench
+     - Runs in CI
+     - Simulated time
+     - Processor time a run (s)
+     - In CI (s)
+   * - iq
+     - 11: tt, ss_cold, ff_hot and 8 samples at tt
+     - 0.95 us at 40 ps
+     - 183
+     - 2013
+   * - quadrature
+     - 81: 8 samples at 5 corners, 1 at 0.2 V of LO, and the 40 of the
+       divider fault
+     - 30 ns
+     - 13
+     - 1053
+   * - iq_idd
+     - 3: each process at 1.8 V and 27 C
+     - 0.67 us
+     - 125
+     - 375
+   * - iq_toggle
+     - 1: ss_cold
+     - four LO paths at 2.2 GHz
+     - 47
+     - 47
+   * - iq_s11
+     - 3: tt, ss_cold, ff_hot
+     - .ac
+     - 4
+     - 12
+   * - Sum
+     -
+     -
+     -
+     - 3500
+
+The iq bench's time is from one run at commit 67ef94b (circuit of
+61b4b1c), the quadrature bench's from ten runs at 46216d1 (130 s), and
+iq_idd's from one run at a880ec4. The architecture (section 8.4) puts the
+iq bench at 11 runs in CI, which this table keeps. CI's processor time is
+given in section 6.1 with the clean-clone run.
+
+6.1 CI run
+~~~~~~~~~~
+
+The clean-clone CI run of commit e9246f5 (``env -i HOME= CI=true bash
+.ci/run``) took 41 min 48 s of wall time and 18,780 s of processor time
+(user 311 min, system 2 min) on 8 cores, and exited with status 2. The
+pair's configuration ended in SIGNOFF OPEN (every failed item pending),
+the core's in SIGNOFF PASS, and the single channel's in SIGNOFF FAIL: the
+model bench at ff_hot stopped on a step deck that did not converge, and
+the trip bench's sample 3 at ss_hot found no trip inside its search
+range. Both are new with the pair's changes to the shared blocks and were
+not examined in this session, so the pair is not landed.
+
+7 Records of the make targets
+-----------------------------
+
+``make iq-mismatch`` (the iq bench with eight mismatch samples at every
+corner) and ``make iq-startup`` (the pair's start-up on a 10 us supply
+ramp at every corner, limit 2 us, recorded and not gated) were written
+with the first cut and have not been run on it. The only start-up figure
+is one run of the deck at tt on an earlier stand-in top with two bias
+blocks, 1.031 us, set by the IF common modes; it is not the product's and
+is not taken as a record. One run takes about 1,540 s of processor time,
+so the target's five corners take about 26 minutes on 8 cores. The iq
+bench's eight samples at tt in CI are the only mismatch figures of the
+pair's gain, phase and image rejection (section 4).
+
+8 Not done
+----------
+
+The first cut leaves the items below open. Each unmet row stands in the
+pending list with its best figure.
+
+- The LO phase error with mismatch at ss_cold, -3.33 degrees against 3
+  (design failures, section 9.2, four attempts).
+- The gain imbalance with mismatch at tt, -0.77 to +0.57 dB against
+  0.2 dB, and the image rejection that follows from it, 27.1 dB at worst
+  against 30 dB (design failures, section 9.3, one attempt). The blocks
+  that set the imbalance have not been separated.
+- The divider fault's entry on the quadrature row, which signoff cannot
+  judge while that row misses; the same patch is judged by the toggle row.
+- The LO path's 1.3 mA target at tt (1.687 mA), the pair's 5.6 mA target
+  (section 4) and the input match's -18 dB target at ff_hot are missed;
+  their limits are met.
+- The NMOS transconductor current within 10% of 1.0 mA at every corner
+  (design failures, section 1.13).
+- The make targets of section 7 have not been run.
+- The pair's loopback self-test, which comes with a drawn pair.

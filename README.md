@@ -20,7 +20,7 @@ lets production test check each gain code without an RF probe.
             [nip_atten: pad, taps]--pass switch (loop & g[k])
                                                      |
                                                      v
- rfp,rfn ---+--[nip_gm: 2x50R term, AC coupling, gate bias, CMFB]
+ rfp,rfn ---+--[nip_term: 2x50R]--[nip_gm: AC coupling, gate bias, CMFB]
                           | gnp gnn (NMOS gates)   gpp gpn (PMOS gates)
                           v
                  [nip_core: Mn+ Mn- Mp+ Mp- | quad M1..M4]
@@ -170,6 +170,58 @@ recorded attempts (design failure 1.12).
 | ss_cold | 0.390 | 0.224 | 58.0 | 0.068 | 5.0 |
 | ff_hot | 0.274 | 0.161 | 46.1 | 0.051 | 4.0 |
 
+## I/Q pair
+
+`nipreuse_iq` (`spice/nipreuse_iq.sp`) is the first cut of the I/Q pair of
+the architecture (section 8): two channels of the down-converter behind one
+RF termination, driven from one LO path, the LO buffer clocked at 1.80 GHz
+into a static master-slave divide-by-two, with one shared bias. Its rows
+are the project's own, in `signoff/iq.toml`, with the architecture's limits
+(section 8.3) written once at the start. `doc/iq.rst` gives its design, its
+budgets against the results, the LO path stage by stage and the records of
+its make targets.
+
+```
+ lo2p,lo2n (1.8 GHz) --[nip_lobuf]-- ckp,ckn --[nip_lodiv: master/slave /2, drivers]
+                                                  | lip,lin (I)        | lqp,lqn (Q)
+ rfp,rfn --[nip_term]--+--[nip_gm]--[nip_core]--[nip_quad]--> ifip,ifin
+                       |                 ^ lip,lin
+                       +--[nip_gm]--[nip_core]--[nip_quad]--> ifqp,ifqn
+                                         ^ lqp,lqn
+ [nip_bias] -> one set of currents for each channel, from one reference
+```
+
+The table below sets the pair's figures beside the single channel's, both
+from the CI run of commit e9246f5 on a clean clone (`signoff run` of
+`signoff/iq.toml` and `signoff/nipreuse.toml`), with the cores extracted
+and every other block as schematic; the single channel's LO buffer
+current is from its block bench (lobuf_block, schematic, at 46216d1).
+
+| Figure | Single channel | Pair, I and Q | Corner, run |
+|---|---|---|---|
+| Conversion gain, top code | 22.57 to 24.65 dB | 22.66 to 24.82 dB | every corner (single), tt, ss_cold, ff_hot (pair) |
+| Gain imbalance I over Q, 8 samples | - | -0.77 to +0.57 dB (limit 0.2 dB, not met) | tt |
+| Phase error at the IF, 8 samples | - | -1.20 to +0.11 deg (limit 3 deg) | tt |
+| Image rejection, nominal | - | 49.9 to 73.9 dB (limit 30 dB) | ss_cold, ff_hot |
+| Image rejection, 8 samples | - | 27.1 to 40.8 dB (limit 30 dB, not met) | tt |
+| LO phase error at the quad gates, 8 samples | - | -3.33 to +2.07 deg (limit 3 deg, not met at ss_cold) | every corner |
+| LO path current | 0.62 mA (buffer at 900 MHz, lobuf_block) | 1.687 mA (limit 1.8 mA) | tt |
+| Supply current, 1.8 V and 27 C | 3.27 mA (ff) | 5.64 to 6.72 mA (the ff process, limit 7.0 mA) | each process |
+| Input match at 905 MHz | - | -18.6 to -17.1 dB (limit -15 dB, .ac estimate) | tt, ss_cold, ff_hot |
+
+The pair's rows that are not met (the LO phase error at ss_cold, the gain
+imbalance and the image rejection with mismatch) stand in the pending
+list with their best figures and the attempts recorded in the design
+failures (sections 9.2 and 9.3), and `signoff run signoff/iq.toml` ended in
+SIGNOFF OPEN in the CI run of e9246f5. That CI run failed as a whole: the
+single channel's configuration ended in SIGNOFF FAIL with two runs that
+gave no value, the model bench at ff_hot (its step deck did not converge)
+and the trip bench's sample 3 at ss_hot (the trip lay below its search
+range), both after this branch's changes to the LO buffer, the bias and
+the termination. The stretch row of the single channel's supply at every
+corner read 4.38 mA at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight samples at every corner are the
+make targets `iq-startup` and `iq-mismatch` (records in `doc/iq.rst`).
+
 ## CI time
 
 `make check` took 1883 s of wall time and the whole of `.ci/run` 13,926 s
@@ -257,6 +309,8 @@ Other targets are listed in the table below. None of them runs in CI.
 | `make loleak` | Runs the LO leakage bench at tt: the LO level at the RF pins on the extracted core. |
 | `make cmstep` | Runs the common-mode step bench at the five corners. |
 | `make crossings` | Runs each block's shortest bench at the four crossings (`benches/crossings.toml`), recorded in `doc/crossings.rst`. |
+| `make iq-mismatch` | Runs the I/Q pair's iq bench with eight mismatch samples at every corner into `build/iq-mismatch/`, recorded in `doc/iq.rst`. |
+| `make iq-startup` | Runs the pair's start-up on a 10 us supply ramp at every corner (`benches/iq_startup.toml`, outside `signoff/`), recorded in `doc/iq.rst`; its 2 us limit is recorded, not gated. |
 | `make gmid` | Regenerates the gm/ID tables and their plot (`gmid/`), which are generated files and committed. |
 
 The project needs these tools on the machine:
@@ -275,20 +329,20 @@ The project needs these tools on the machine:
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a block, and the top `nipreuse.sp` |
+| `spice/` | One subcircuit a block, the top `nipreuse.sp` and the I/Q pair's top `nipreuse_iq.sp` |
 | `rtl/` | The self-test sequencer in SystemVerilog |
 | `layout/` | The gdstk script that draws `nip_core`, the script of its plot, and the scripts that read the extracted core's IF-to-LO coupling and inner nodes |
-| `benches/` | One ngspice deck a bench, the shared circuit and harness, and `post.py`, which computes figures from the raw files |
-| `benches/blocks/` | Block testbenches of the bias and the LO buffer |
+| `benches/` | One ngspice deck a bench, the shared circuits and harness, `post.py`, which computes figures from the raw files, and `lopath.py`, which does so for the pair's LO path |
+| `benches/blocks/` | Block testbenches of the bias, the LO buffer, the attenuator and the core's NMOS current |
 | `benches/model/` | Block benches of the model and its one-run transistor gain |
 | `benches/logic/` | The sequencer's self-checking Icarus bench and its behavioural model of the analog side |
 | `benches/plots/` | The datasheet's sweeps and the script of its plots |
 | `flow/` | The sequencer's OpenROAD flow: its script, settings and constraints |
-| `nipmeas/` | Measurement code: raw-file reader and figure functions |
+| `nipmeas/` | Measurement code: raw-file reader, figure functions, and the I/Q pair's image rejection, phase and imbalance |
 | `model/` | Python model of gain, IM3 and noise, and its command bench |
 | `gmid/` | gm/ID sweep script, its tables and plot |
-| `signoff/` | Sign-off configurations (`nipreuse.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (`nipreuse.toml` of kind models, `core.toml` of kind analog for the drawn core, `iq.toml` of kind models for the I/Q pair), the locked limits and the pending list |
 | `tests/cases/` | pytest cases of the measurement code, the model, the logic bench's reader and the crossings script |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `tests/coverage/` | Single faults of the self-test's coverage run, their generator and runner |
-| `doc/` | The datasheet and its plots, design failures, the design review's findings, and the records of the crossings, the self-test's coverage, the model and the core's layout |
+| `doc/` | The datasheet and its plots, design failures, the design review's findings, and the records of the crossings, the self-test's coverage, the model, the core's layout and the I/Q pair (`iq.rst`) |
