@@ -51,12 +51,16 @@ cdet    det 0 10f
 save v(ifp) v(ifn) v(det)
 
 * Search state
-* Six halvings of the 8 dB span between 4 dB under and 4 dB over the
-* nominal tone leave 0.13 dB. A trip outside the span ends the run with an
-* error, and lies outside the specification's window anyway.
-let low = 4.1u
-let high = 10.3u
-let middle = 0
+* The first run, at the nominal tone, reads the pins' amplitude per unit of
+* tone, which follows the IF load over the corners (design level at 6.5 uA
+* at tt and at about 4.95 uA at ss_hot). The window is then the 8 dB span
+* between 4 dB under and 4 dB over the tone that gives the design level,
+* and six halvings of it leave 0.13 dB. A trip outside the span ends the
+* run with an error, and lies outside the specification's window anyway.
+let low = 0
+let high = 0
+let middle = 6.5u
+let centre = 0
 let decided = 0
 let level = 0
 let peak = 0
@@ -65,8 +69,10 @@ let gain = 0
 let presents = 0
 let steps = 0
 
-repeat 6
-  let middle = sqrt(low * high)
+repeat 7
+  if steps gt 0
+    let middle = sqrt(low * high)
+  end
   alterparam tone = $&middle
   reset
   tran 0.1n 2.8u 0 2n
@@ -99,12 +105,18 @@ repeat 6
   end
   let gain = (peak - trough) / (2 * middle)
 
-  * Bisection in the logarithm of the tone
-  if decided ge 2
-    let high = middle
-    let presents = presents + 1
+  * Window from the first run, then bisection in the logarithm of the tone
+  if steps eq 0
+    let centre = 25m / gain
+    let low = centre / 1.58489
+    let high = centre * 1.58489
   else
-    let low = middle
+    if decided ge 2
+      let high = middle
+      let presents = presents + 1
+    else
+      let low = middle
+    end
   end
   let steps = steps + 1
   destroy
@@ -114,7 +126,7 @@ if presents eq 0
   echo ERROR trip: never present, the trip lies above the search range
   quit 1
 end
-if presents eq steps
+if presents eq steps - 1
   echo ERROR trip: always present, the trip lies below the search range
   quit 1
 end

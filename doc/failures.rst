@@ -373,6 +373,24 @@ detector and the attenuator on the schematic.
    is a loopback level or trip point that follows the gain over the
    corners (datasheet, section 6), and the pending list keeps the figure.
 
+4.19 Trip window centred on the tt tone
+   In the clean-clone CI run of e9246f5 the trip bench stopped at ss_hot
+   sample 3 with 'always present: the trip lies below the search range'.
+   The Q channel's bias outputs added devices to nip_bias, so every later
+   device drew other mismatch values from the same seeds, and sample 3
+   became the lowest trip at every corner (-0.93 to -1.52 dB elsewhere).
+   The detector was not at fault: the bench searched tones from 4.1 to
+   10.3 uA, 4 dB either side of the 6.5 uA that gives the 25 mV design
+   level at tt, but the IF load is higher at ss_hot, where 4.95 uA gives
+   the design level, so the window ran only from -1.6 to +6.4 dB there.
+   The bench's comment, that a trip outside the window lies outside the
+   specification's, held at tt only. The first run now reads the pins'
+   amplitude per unit of tone at 6.5 uA, and the six halvings search 4 dB
+   either side of the tone that gives the design level, one more run a
+   sample. Sample 3 at ss_hot reads -2.06 dB and samples 1 and 2 read
+   -0.19 dB, against -0.16 and -0.15 dB with the old window (signoff sim,
+   trip at ss_hot, three samples, schematic, branch iq-pair).
+
 5 Layout
 --------
 
@@ -711,6 +729,21 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    transistors. The full circuit was not run with the loop held. The model
    keeps the held quad, so its IIP3 reads about 1 dB low, on the safe side
    of the stretch limit, and the departure is stated with the model.
+
+8.10 Model run voided by a stale operating-point message at ff_hot
+   In the clean-clone CI run of e9246f5 the model voided its step run at
+   ff_hot on 'doAnalyses: Too many iterations without convergence'. The
+   transient ran to its end: the line came at the first 'stop when' pause,
+   and the step bench's own run at ff_hot printed it too and passed. Its
+   source was the operating point at zero supply, whose first Newton
+   solve failed and which ended by dynamic gmin stepping: ngspice kept
+   that solve's message and printed it at the pause. The solve failed
+   because the single channel left the bias's Q outputs open, three nodes
+   with no DC path. nipreuse now ties them to vdd, where each mirror is off
+   (the model, cmfb and nmos_current benches do too), the operating point
+   needs no gmin stepping, and the model reads gain errors of 0.07 to
+   0.42 dB at ff_hot (signoff sim, model at ff_hot, branch iq-pair). The
+   model keeps the line as a failure.
 
 9 I/Q pair
 ----------

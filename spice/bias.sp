@@ -5,11 +5,11 @@
 .subckt nip_bias vdd vss ibn ibcm ibota ibdet ithr test ibn_q ibcm_q ibota_q
 
 * The _q outputs feed the second channel of nipreuse_iq. The single channel
-* leaves them open. An open ibn_q or ibota_q rises to vdd and its mirror
-* falls into triode with no current. ibcm_q is a difference, whose sink
-* would still draw from vdd, so the open output rises to vdd and turns off
-* its own sink (xnencmq). None of them then draws current or moves pgate,
-* pcasc, ncasc, ngate or ctat.
+* ties them to vdd, and a bench of another block may leave them open, where
+* they rise to vdd. An ibn_q or ibota_q at vdd puts its mirror in triode
+* with no current. ibcm_q is a difference, whose sink would still draw from
+* vdd, so an ibcm_q at vdd turns off its own sink (xnencmq). None of them
+* then draws current or moves pgate, pcasc, ncasc, ngate or ctat.
 
 * beta multiplier, K = 4
 xpm1      top1     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; gm/ID 15 at 0.25 uA/um, L=1 for gm/gds 96 and matching
