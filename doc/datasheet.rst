@@ -203,7 +203,7 @@ with a 100 ns ramp, and every measurement window starts 0.55 us after it.
 The table below gives each row of the specification with its limit and the
 least, typical and greatest value over the corners of the row and, where
 the row draws mismatch, its eight fixed-seed samples. The values come from
-the CI run of commit abbc9f6 on a clean clone (``.ci/run``). The drawn
+the CI run of commit 01fd7d9 on a clean clone (``.ci/run``). The drawn
 core ``nip_core`` runs extracted (capacitance only) in every bench that
 holds it, and every other block runs as schematic. The
 trip bench holds the detector and the IF load without the core, the logic
@@ -216,29 +216,34 @@ the typical column gives their mean.
 
 In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-3.05 at tt, and the smallest quad switch margin beyond saturation, read
-from node voltages, was 0.26 V (ff_hot). The IF common mode moved by at
-most 4.3 mV across any measurement window. The supply current is 2.62 mA
-at tt, 2.45 mA on the ss process and 2.95 mA on the ff process, all at
-1.8 V and 27 C. Start-up is longest at the 1.98 V corners (1.84 us at
-ff_hot), where the IF common mode follows the supply ramp and cannot be
-within 1% of its final value before about 1.74 us after the supply passes
-1.62 V. The sequencer's flow gave a worst slack of 0.11 ns (hold at the
-fast corner) and no routing, DRC or antenna violation. The flow times both
-its corners with the platform's nominal RC extraction, since it has one set
-of RC rules, so wire resistance and capacitance do not move with the
-corner. The iip3 figure is good to about 0.15 dB (design failures, section
-6.15), and the IF offset's samples moved by up to 10 mV from earlier runs
-when the quad's IF nodes were balanced, because the same seeds then fall
-on other switch fingers (layout record, section 3.1).
+2.95 at tt, and the smallest quad switch margin beyond saturation, read
+from node voltages, was 0.27 V (ff_hot). The IF common mode moved by up to
+46.9 mV across the gain bench's window at ss_hot and 13.2 mV at ss_cold,
+against at most 4 mV at the other corners and 1.9 and 2.5 mV in the CI run
+of c4da7b7: the bias's mirror outputs for the I/Q pair load its gate
+nodes and slow its settling after the 100 ns supply ramp (design failures,
+section 2.11). The supply current is 2.79 mA at tt, 2.55 mA on the ss
+process and 3.27 mA on the ff process, all at 1.8 V and 27 C, and 4.38 mA
+at ff_hot (1.98 V, 85 C; a stretch row of 4.0 mA, not met), with the LO
+buffer sized for the pair's 1.80 GHz clock. Start-up is longest at the
+1.98 V corners (1.84 us at ff_hot), where the IF common mode follows the
+supply ramp and cannot be within 1% of its final value before about
+1.74 us after the supply passes 1.62 V. The sequencer's flow gave a worst
+slack of 0.11 ns (hold at the fast corner) and no routing, DRC or antenna
+violation. The flow times both its corners with the platform's nominal RC
+extraction, since it has one set of RC rules, so wire resistance and
+capacitance do not move with the corner. The iip3 bench runs at reltol
+1e-5, since at 1e-4 the solver moved its figure by up to 1 dB (design
+failures, section 6.15), and the IF offset's samples moved by up to 10 mV
+from earlier runs when the quad's IF nodes were balanced, because the same
+seeds then fall on other switch fingers (layout record, section 3.1).
 
-The six planted faults were each caught in that run. A swapped CMFB input
-pair gave -115.8 dB and PMOS coupling capacitors tied to the opposite RF
-pins gave 10.23 dB, both by function_typical. A sequencer that passes a
-code on either strobe gave 15 failed checks, one whose ready wait is cut
-to 12 cycles 41, and one whose wait counter is sized from the ready wait
-alone 12, in the logic bench, and crossed quad gates in the layout failed
-LVS. Both configurations ended in SIGNOFF PASS.
+The planted faults were each caught in that run: the five of the single
+channel's configuration (a swapped CMFB input pair and PMOS coupling
+capacitors tied to the opposite RF pins, judged by function_typical, and
+three sequencer faults judged by the logic bench) and the core's crossed
+quad gates, which fail LVS. The single channel's configuration and the
+core's ended in SIGNOFF PASS.
 
 5 Gain codes
 ------------

@@ -475,7 +475,8 @@ what was done under it.
        the CI run of abbc9f6. The cuts taken save about 120 s (the iip3
        step); the start-up bench is unchanged. After the CI run of c4da7b7
        the iip3 bench runs at reltol 1e-5 (1075 s a run), and the table
-       sums to 12,567 s (design failure 6.15).
+       sums to 12,567 s (design failure 6.15); with the trip bench's
+       seventh run (design failure 4.19) it sums to 12,679 s.
 
 1.5 Review of the I/Q pair's plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -536,8 +537,10 @@ findings with the run or test that covers each in the pair's first cut.
        it joins CI; full mismatch and start-up as recorded make targets.
      - CI wall time recorded
      - The pair's benches take about 3,500 s in CI (pair record, section
-       6); make iq-mismatch and make iq-startup run outside CI (pair
-       record, section 7). CI's time is in the pair record and the README.
+       6); make iq-mismatch and make iq-startup run outside CI and were run
+       once at 01fd7d9 (pair record, section 7: start-up at most 1.842 us
+       at ff_hot; 45 runs, the imbalance and image-rejection rows missed).
+       CI's time is in the pair record and the README.
    * - IQ5
      - The slave's true outputs would make Q lead I at the IF and put the
        wanted tone at -5 MHz of I + jQ.

@@ -200,6 +200,22 @@ on the schematic.
    ff_hot (ff, low resistors, 85 C, 1.98 V). The bias block bench gives
    the same output currents to four digits at all five corners.
 
+2.11 Q channel's mirrors slow the single channel's settling
+   With the I/Q pair's second set of mirror outputs in nip_bias, the gain
+   bench's IF common mode moved 46.9 mV across its window at ss_hot and
+   13.2 mV at ss_cold in the CI run of 01fd7d9, against 1.9 and 2.5 mV in
+   the CI run of c4da7b7; the gain itself moved by 0.01 dB, and every
+   locked row is met. Gain runs at ss_hot on copies of 01fd7d9 (core
+   extracted) placed the cause: without the eleven Q devices the drift was
+   2.6 mV, without the Q channel's gated sink (xnscmq) alone 46.0 mV, and
+   without the six PMOS mirror and cascode copies on pgate and pcasc 2.5
+   mV. Their gates, about 190 um2 on pgate and 40 um2 on pcasc, slow the
+   bias's settling after the 100 ns ramp. The LO buffer for 1.80 GHz is not
+   the cause (47.2 mV with the 900 MHz buffer). Not mended: the levers are
+   a Q mirror cell that only the pair instantiates, or a faster bias loop,
+   and either changes the pair's mismatch draws and records. The pending
+   row cm-settle keeps the figure.
+
 3 LO buffer
 -----------
 
@@ -389,7 +405,7 @@ detector and the attenuator on the schematic.
    either side of the tone that gives the design level, one more run a
    sample. Sample 3 at ss_hot reads -2.06 dB and samples 1 and 2 read
    -0.19 dB, against -0.16 and -0.15 dB with the old window (signoff sim,
-   trip at ss_hot, three samples, schematic, branch iq-pair).
+   trip at ss_hot, three samples, schematic, commit 956ed1f).
 
 5 Layout
 --------
@@ -742,8 +758,8 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    with no DC path. nipreuse now ties them to vdd, where each mirror is off
    (the model, cmfb and nmos_current benches do too), the operating point
    needs no gmin stepping, and the model reads gain errors of 0.07 to
-   0.42 dB at ff_hot (signoff sim, model at ff_hot, branch iq-pair). The
-   model keeps the line as a failure.
+   0.42 dB at ff_hot (signoff sim, model at ff_hot, commit 956ed1f, core
+   extracted). The model keeps the line as a failure.
 
 9 I/Q pair
 ----------

@@ -129,8 +129,9 @@ list).
 
 The table below sets each budget of the architecture (section 8.3)
 against the first cut's figures, from the pair's configuration in the CI
-run of commit e9246f5 on a clean clone (``signoff run signoff/iq.toml``,
-SIGNOFF OPEN). The buffer, divider, bias, transconductors and quads are
+run of commit 01fd7d9 on a clean clone (``signoff run signoff/iq.toml``,
+SIGNOFF OPEN). The CI run of e9246f5, whose pair circuit is the same, gave
+the same figures. The buffer, divider, bias, transconductors and quads are
 schematic and the two cores extracted in every bench that holds them.
 
 .. list-table::
@@ -146,69 +147,73 @@ schematic and the two cores extracted in every bench that holds them.
      - 23.5 dB typical
      - >= 20 dB at tt, ss_cold, ff_hot
      - 22.66 to 24.82 dB (I 22.656, Q 22.659 at ff_hot)
-     - iq bench, CI run of e9246f5
+     - iq bench, CI run of 01fd7d9
    * - Gain imbalance, 8 samples at tt (iq_imbalance)
      - <= 0.1 dB
      - <= 0.2 dB
      - -0.77 to +0.57 dB, 6 of 8 outside; 0.005 dB nominal. Not met
-     - iq bench, CI run of e9246f5
+     - iq bench, CI run of 01fd7d9
    * - Phase error at the IF, 8 samples at tt (iq_phase_error)
      - <= 1.5 deg
      - <= 3 deg
      - -1.20 to +0.11 deg
-     - iq bench, CI run of e9246f5
+     - iq bench, CI run of 01fd7d9
    * - Image rejection, nominal (iq_irr)
      - >= 35 dB
      - >= 30 dB at tt, ss_cold, ff_hot
      - 49.9 dB (ss_cold) to 73.9 dB (ff_hot)
-     - iq bench, CI run of e9246f5
+     - iq bench, CI run of 01fd7d9
    * - Image rejection, 8 samples at tt (iq_irr_mismatch)
      - >= 35 dB
      - >= 30 dB
      - 27.1 to 40.8 dB, 3 of 8 under. Not met
-     - iq bench, CI run of e9246f5
+     - iq bench, CI run of 01fd7d9
    * - LO phase error at the quad gates, 8 samples at every corner
        (quadrature_phase_error)
      - <= 1.5 deg
      - <= 3 deg
      - -3.33 deg at ss_cold (sample 8); -2.73 to +2.07 deg at ss_hot,
        within 1.62 deg at the others. Not met at ss_cold
-     - quadrature bench, CI run of e9246f5
+     - quadrature bench, CI run of 01fd7d9
    * - LO phase error at 0.2 V of LO, ss_cold (stretch row)
      - recorded
      - 3 deg, not gated
      - 0.00005 deg, nominal
-     - quadrature bench, CI run of e9246f5
+     - quadrature bench, CI run of 01fd7d9
    * - Divider at 2.2 GHz, ss_cold (divider_toggle)
      - divides
      - divides from every state
      - divides_correctly = 1, four starting states
-     - iq_toggle bench, CI run of e9246f5
+     - iq_toggle bench, CI run of 01fd7d9
    * - LO path current at tt (lo_path_current)
      - <= 1.3 mA
      - <= 1.8 mA
      - 1.687 mA. Target not met
-     - quadrature bench, CI run of e9246f5
+     - quadrature bench, CI run of 01fd7d9
    * - Supply of the pair, 1.8 V and 27 C (iq_supply_current)
      - <= 5.6 mA typical
      - <= 7.0 mA on each process
      - 5.64 to 6.72 mA, the greatest on the ff process
-     - iq_idd bench, CI run of e9246f5
+     - iq_idd bench, CI run of 01fd7d9
    * - Input match at 905 MHz (iq_input_match)
      - <= -18 dB
      - <= -15 dB
      - -18.58 dB (tt) to -17.13 dB (ff_hot). Target not met at ff_hot
-     - iq_s11 bench (.ac estimate), CI run of e9246f5
+     - iq_s11 bench (.ac estimate), CI run of 01fd7d9
    * - Start-up on a 10 us ramp
      - as the single channel
      - 2 us, recorded, not gated
-     - see section 7
-     - make iq-startup
+     - 0.040 us (ss_cold) to 1.842 us (ff_hot), set by the IF common
+       modes (section 7.1)
+     - make iq-startup at 01fd7d9
 
 The iq bench's IF common mode drifted 13.5 mV across its window at
-ss_cold, against 2 mV at tt and 0.2 mV at ff_hot: the pair settles more
-slowly there than the single channel, whose benches start the same window
-at 0.55 us. No row reads the drift.
+ss_cold, against 2 mV at tt and 0.2 mV at ff_hot, and 33 to 44 mV at
+ss_hot in make iq-mismatch (section 7.2). The single channel's gain bench,
+with the same bias, drifts 46.9 mV at ss_hot and 13.2 mV at ss_cold in the
+same CI run: the Q channel's mirrors load the bias's gate nodes and slow
+its settling after the 100 ns supply ramp (design failures, section 2.11).
+No row reads the drift.
 
 5 LO path, stage by stage
 -------------------------
@@ -345,29 +350,128 @@ given in section 6.1 with the clean-clone run.
 6.1 CI run
 ~~~~~~~~~~
 
-The clean-clone CI run of commit e9246f5 (``env -i HOME= CI=true bash
-.ci/run``) took 41 min 48 s of wall time and 18,780 s of processor time
-(user 311 min, system 2 min) on 8 cores, and exited with status 2. The
+The clean-clone CI run of commit 01fd7d9 (``env -i HOME= CI=true bash
+.ci/run``) took 2888 s of wall time for ``make check`` and 21,712 s of
+processor time (user 21,570 s, system 141 s) on 8 cores, and passed. The
 pair's configuration ended in SIGNOFF OPEN (every failed item pending),
-the core's in SIGNOFF PASS, and the single channel's in SIGNOFF FAIL: the
-model bench at ff_hot stopped on a step deck that did not converge, and
-the trip bench's sample 3 at ss_hot found no trip inside its search
-range. Both are new with the pair's changes to the shared blocks and were
-not examined in this session, so the pair is not landed.
+and the single channel's and the core's in SIGNOFF PASS. The earlier
+clean-clone run of e9246f5 took 41 min 48 s and 18,780 s and failed on
+two single-channel runs, the model at ff_hot and the trip bench's sample
+3 at ss_hot; both were the project's own faults, mended in 956ed1f
+(design failures, sections 4.19 and 8.10). CI stays over its 30-minute
+aim (pending row ci-time).
 
 7 Records of the make targets
 -----------------------------
 
-``make iq-mismatch`` (the iq bench with eight mismatch samples at every
-corner) and ``make iq-startup`` (the pair's start-up on a 10 us supply
-ramp at every corner, limit 2 us, recorded and not gated) were written
-with the first cut and have not been run on it. The only start-up figure
-is one run of the deck at tt on an earlier stand-in top with two bias
-blocks, 1.031 us, set by the IF common modes; it is not the product's and
-is not taken as a record. One run takes about 1,540 s of processor time,
-so the target's five corners take about 26 minutes on 8 cores. The iq
-bench's eight samples at tt in CI are the only mismatch figures of the
-pair's gain, phase and image rejection (section 4).
+Both targets ran once on commit 01fd7d9 (a clean clone of branch
+iq-pair), side by side on 8 cores: ``make iq-startup IQ_JOBS=5`` and
+``make iq-mismatch IQ_JOBS=3``, with nothing else on the machine. The
+cores are extracted and every other block is schematic. The pair's
+circuit is that of e9246f5.
+
+7.1 Start-up
+~~~~~~~~~~~~
+
+``make iq-startup`` runs the pair on a 10 us supply ramp with the LO
+running and reads each time after the supply's 1.62 V crossing. Its limit
+of 2 us is recorded and not gated, as the architecture (section 8.4)
+sets. All five runs printed startup_us (target exit status 0; 1,760 s of
+wall time, 6,776 s of processor time). The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 20 20
+
+   * - Corner
+     - Bias (us)
+     - IF common modes (us)
+     - Quadrature (us)
+     - Start-up (us)
+   * - tt
+     - 0
+     - 1.031
+     - 0
+     - 1.031
+   * - ss_hot
+     - 0
+     - 0.045
+     - 0
+     - 0.045
+   * - ff_cold
+     - 0
+     - 1.838
+     - 0.612
+     - 1.838
+   * - ss_cold
+     - 0
+     - 0.040
+     - 0
+     - 0.040
+   * - ff_hot
+     - 0
+     - 1.842
+     - 0.664
+     - 1.842
+
+A zero means settled by the crossing. Every corner is within 2 us, the ff
+corners with 0.16 us to spare, and the IF common modes set the start-up
+everywhere. The LO phases' order (Q leading I at 900 MHz) was checked at
+the end of every run.
+
+7.2 Mismatch at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make iq-mismatch`` runs the iq bench at the five corners, nominal and
+eight mismatch samples each. All 45 runs printed irr_db, and the target
+exited with status 1 because two rows are missed (2,582 s of wall time,
+7,551 s of processor time). The nominal runs at tt, ss_cold and ff_hot
+read as in the CI run. The table below gives the samples' range at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - Corner
+     - Gains I, Q (dB)
+     - Imbalance (dB)
+     - Phase error (deg)
+     - Image rejection (dB)
+   * - tt
+     - 23.12 to 24.38
+     - -0.77 to +0.57
+     - -1.20 to +0.11
+     - 27.1 to 40.8
+   * - ss_hot
+     - 23.40 to 24.45
+     - -0.60 to +0.49
+     - -1.85 to +0.36
+     - 29.1 to 44.0
+   * - ff_cold
+     - 22.44 to 24.05
+     - -0.96 to +0.73
+     - -1.09 to +0.22
+     - 25.1 to 37.8
+   * - ss_cold
+     - 23.70 to 25.46
+     - -1.06 to +0.76
+     - -2.02 to +0.86
+     - 24.2 to 36.3
+   * - ff_hot
+     - 22.11 to 22.99
+     - -0.54 to +0.41
+     - -0.93 to +0.24
+     - 30.1 to 44.9
+
+Every sample's gain is over 20 dB and every phase error within 3 degrees.
+The imbalance is outside 0.2 dB in 31 of 40 samples, and the image
+rejection under 30 dB in 13 of 40, the worst 24.2 dB at ss_cold sample 2
+with -1.06 dB of imbalance; both rows stay pending (section 8). The
+nominal ss_hot and ff_cold runs, which CI does not make, read 53.3 and
+64.8 dB of image rejection and 0.021 and -0.006 dB of imbalance. The IF
+common mode drifted 33 to 44 mV across the window at ss_hot, against at
+most 18 mV elsewhere; no row reads the drift.
 
 8 Not done
 ----------
@@ -388,5 +492,7 @@ pending list with its best figure.
   their limits are met.
 - The NMOS transconductor current within 10% of 1.0 mA at every corner
   (design failures, section 1.13).
-- The make targets of section 7 have not been run.
+- The bias's settling after a fast supply ramp, slowed by the Q
+  channel's mirrors (design failures, section 2.11; pending row
+  cm-settle).
 - The pair's loopback self-test, which comes with a drawn pair.

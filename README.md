@@ -192,14 +192,16 @@ its make targets.
 ```
 
 The table below sets the pair's figures beside the single channel's, both
-from the CI run of commit e9246f5 on a clean clone (`signoff run` of
+from the CI run of commit 01fd7d9 on a clean clone (`signoff run` of
 `signoff/iq.toml` and `signoff/nipreuse.toml`), with the cores extracted
 and every other block as schematic; the single channel's LO buffer
-current is from its block bench (lobuf_block, schematic, at 46216d1).
+current is from its block bench (lobuf_block, schematic, at 46216d1). The
+pair's figures are equal to those of the earlier CI run of e9246f5, whose
+pair circuit is the same.
 
 | Figure | Single channel | Pair, I and Q | Corner, run |
 |---|---|---|---|
-| Conversion gain, top code | 22.57 to 24.65 dB | 22.66 to 24.82 dB | every corner (single), tt, ss_cold, ff_hot (pair) |
+| Conversion gain, top code | 22.57 to 24.67 dB | 22.66 to 24.82 dB | every corner (single), tt, ss_cold, ff_hot (pair) |
 | Gain imbalance I over Q, 8 samples | - | -0.77 to +0.57 dB (limit 0.2 dB, not met) | tt |
 | Phase error at the IF, 8 samples | - | -1.20 to +0.11 deg (limit 3 deg) | tt |
 | Image rejection, nominal | - | 49.9 to 73.9 dB (limit 30 dB) | ss_cold, ff_hot |
@@ -213,22 +215,33 @@ The pair's rows that are not met (the LO phase error at ss_cold, the gain
 imbalance and the image rejection with mismatch) stand in the pending
 list with their best figures and the attempts recorded in the design
 failures (sections 9.2 and 9.3), and `signoff run signoff/iq.toml` ended in
-SIGNOFF OPEN in the CI run of e9246f5. That CI run failed as a whole: the
-single channel's configuration ended in SIGNOFF FAIL with two runs that
-gave no value, the model bench at ff_hot (its step deck did not converge)
-and the trip bench's sample 3 at ss_hot (the trip lay below its search
-range), both after this branch's changes to the LO buffer, the bias and
-the termination. The stretch row of the single channel's supply at every
-corner read 4.38 mA at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight samples at every corner are the
-make targets `iq-startup` and `iq-mismatch` (records in `doc/iq.rst`).
+SIGNOFF OPEN in the CI run of 01fd7d9, with the single channel's
+configuration and the core's in SIGNOFF PASS. The earlier CI run of
+e9246f5 had failed on two single-channel runs, which were the project's
+own faults and are mended: the model voided its step run at ff_hot on a
+stale operating-point message, because the bias's Q outputs were left
+open (design failure 8.10), and the trip bench's search window reached
+only 1.6 dB under the design level at ss_hot (design failure 4.19). The
+stretch row of the single channel's supply at every corner reads 4.38 mA
+at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight
+samples at every corner are the make targets `iq-startup` and
+`iq-mismatch`, run once at 01fd7d9 (records in `doc/iq.rst`, section 7):
+start-up at most 1.84 us (ff_hot), and over the five corners the
+imbalance reaches -1.06 dB and the image rejection 24.2 dB (ss_cold).
 
 ## CI time
 
-`make check` took 1883 s of wall time and the whole of `.ci/run` 13,926 s
-of processor time on 8 cores (clean clone of c4da7b7, `env -i HOME= CI=true
-bash .ci/run` with the design documents beside it and nothing else
-running), against the aim of 30 minutes and the project's own target of
-20 minutes, which the pending list keeps. `.ci/run` prints both, the
+With the I/Q pair's configuration, `make check` took 2888 s of wall time
+and the whole of `.ci/run` 21,712 s of processor time on 8 cores (clean
+clone of 01fd7d9, `env -i HOME= CI=true bash .ci/run` with the design
+documents beside it and nothing else running), against the aim of 30
+minutes and the project's own target of 20 minutes, which the pending
+list keeps. The pair's benches take about 3,500 s of it (`doc/iq.rst`,
+section 6). The clean-clone run of e9246f5, with the same benches but one
+run fewer a trip sample, took 2508 s and 18,780 s; most benches' runs
+took 9 to 18% longer in the run of 01fd7d9, so the machine ran slower.
+Before the pair, `make check` took 1883 s of wall time and `.ci/run`
+13,926 s of processor time (clean clone of c4da7b7). `.ci/run` prints both, the
 processor time from the shell's `times` of every finished child. The
 clean-clone runs of abbc9f6 and 61ddb4c, with the same benches, took 1673
 and 1737 s and 12,414 and 12,785 s. In the run of c4da7b7 the start-up
@@ -246,8 +259,9 @@ The table below gives the processor time of one run of each bench at tt,
 measured alone with `/usr/bin/time` around `signoff sim signoff/nipreuse.toml
 BENCH --corner tt` (nominal, no mismatch), at most four runs at a time on
 8 cores with nothing else running (commits 737b7db to abbc9f6, extracted
-core; the iip3 bench at reltol 1e-5 on c4da7b7, with other simulations
-on the machine). A second run of the start-up, step and model benches with other
+core; the iip3 bench at reltol 1e-5 on c4da7b7 and the trip bench with
+its seventh run on 956ed1f, two samples, with other simulations on the
+machine). A second run of the start-up, step and model benches with other
 simulations on the machine read 654 s, 168 s and 291 s, so a figure is good
 to about 10%. The runs in CI are those of both configurations and the
 planted faults.
@@ -261,12 +275,12 @@ planted faults.
 | gain | 5, 3 more in `signoff/core.toml`, 2 more for the circuit faults | 0.95 us at 40 ps | 72 | 716 |
 | step | 5 | 1.95 us at 40 ps, the code stepped down in one run | 140 | 702 |
 | iip3 | 1 | 3 x 0.95 us at 20 ps, reltol 1e-5 | 1075 | 1075 |
-| trip | 40 | 6 x 2.8 us at 2 ns | 11 | 448 |
+| trip | 40 | 7 x 2.8 us at 2 ns, the first run for the window | 14 | 560 |
 | idd | 3 | 0.67 us at 50 ps | 57 | 171 |
 | flow | 1 | ORFS on sky130hd, one thread | 93 | 93 |
 | cmfb | 5 | .ac, 4 runs | 6 | 31 |
 | logic | 1, and 1 for each of the three logic faults | Icarus, two elaborations | 1 | 5 |
-| Sum | | | | 12,567 |
+| Sum | | | | 12,679 |
 
 With the iip3 bench at 20 ps and reltol 1e-4 (455 s) the sum was 96% of
 the processor time of the CI run of abbc9f6. The other
