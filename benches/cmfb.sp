@@ -19,7 +19,7 @@ nipreuse cmfb bench: common-mode loop gain in each switch state
 
 * Blocks
 vvdd   vdd   0     {vdd}
-xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  vdd   vdd    vdd     nip_bias
+xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  pgate pcasc  ncasc   ctat  nip_bias
 xterm  rfp   rfn   0     nip_term
 xgm    vdd   0     rfp   rfn   gnp   gnn   x     xn    ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   0     gnp   gnn   gpp   gpn   lbp   lbn   ifp   ifn   nip_core

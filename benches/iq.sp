@@ -4,6 +4,7 @@ nipreuse_iq iq bench: 905 MHz to 5 MHz on both channels at the top code
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/biasq.sp
 .include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp

@@ -8,6 +8,7 @@ nipreuse_iq iq_idd bench: supply current of the pair with the LO running
 * 1.80 GHz input).
 
 .include spice/bias.sp
+.include spice/biasq.sp
 .include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp

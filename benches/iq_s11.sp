@@ -12,6 +12,7 @@ nipreuse_iq iq_s11 bench: input reflection at 905 MHz
 * on switch, which sets the Miller gain of its gate-drain capacitance.
 
 .include spice/bias.sp
+.include spice/biasq.sp
 .include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp

@@ -4,6 +4,7 @@ nipreuse_iq startup bench: 10 us supply ramp with the LO running
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/biasq.sp
 .include spice/term.sp
 .include spice/gm.sp
 .include spice/core.sp

@@ -9,7 +9,7 @@ nipreuse trip bench: detector trip point through the IF node
 
 * Supply and bias
 vsupply     vdd   0 {vdd}
-xbias       vdd   0 ibn ibcm ibota ibdet ithr test ibn_q ibcm_q ibota_q nip_bias
+xbias       vdd   0 ibn ibcm ibota ibdet ithr test pgate pcasc ncasc ctat nip_bias
 rload_ibn   ibn   0 40k
 rload_ibcm  ibcm  0 80k
 rload_ibota ibota 0 80k

@@ -211,10 +211,13 @@ on the schematic.
    without the six PMOS mirror and cascode copies on pgate and pcasc 2.5
    mV. Their gates, about 190 um2 on pgate and 40 um2 on pcasc, slow the
    bias's settling after the 100 ns ramp. The LO buffer for 1.80 GHz is not
-   the cause (47.2 mV with the 900 MHz buffer). Not mended: the levers are
-   a Q mirror cell that only the pair instantiates, or a faster bias loop,
-   and either changes the pair's mismatch draws and records. The pending
-   row cm-settle keeps the figure.
+   the cause (47.2 mV with the 900 MHz buffer). Fix: the Q mirrors moved
+   to their own cell, nip_biasq (``spice/biasq.sp``), which only the pair
+   instantiates on nip_bias's mirror gates, now ports of nip_bias; the
+   single channel leaves those ports open, so it carries no Q gate load
+   and no Q outputs. The gain bench at ss_hot then read a drift of
+   -2.56 mV and 23.88 dB (signoff sim, gain at ss_hot, on the fix, core
+   extracted). The pair keeps the load, as it must.
 
 3 LO buffer
 -----------
@@ -820,7 +823,25 @@ LO buffer and divider as schematic into the gates of two extracted cores,
    so the same density), which halves its threshold spread. Six samples
    gave -0.55 to +0.59 dB (the added devices move the draws, so these are
    other parts), no clear gain on the spread, and the IF common mode
-   drifted 33 mV across the window against 2 mV, so it was taken out. The
-   replica is therefore not the main source. Which block is has not been
-   separated; the pending list keeps the row.
+   drifted 33 mV across the window against 2 mV, so it was taken out, and
+   the replica was wrongly judged not to be the main source: six other
+   parts could not show it. Attempt 2 separated the sources on the same
+   eight samples (iq bench at tt, copies of 5c8f487, cores extracted),
+   each copy with the mismatch of some devices set to zero and every
+   other device keeping its draw. The baseline read -0.77 to +0.57 dB.
+   With nip_quad's or nip_bias's mismatch zeroed it read -0.74 to +0.55
+   and -0.68 to +0.51 dB; with nip_gm's, -0.03 to +0.14 dB; with all six
+   schematic blocks', -0.02 to +0.09 dB. Inside nip_gm, zeroing the CMFB
+   amplifier, the common-mode reference or the sense resistors left -0.76
+   to +0.60 dB, and zeroing the NMOS replica (xmrep) alone left -0.06 to
+   +0.09 dB. Each channel's replica sets its own transconductors' gate
+   voltage, so its threshold mismatch, about 9 mV at 1.38/0.25 um, moves
+   one channel's current and gain. Fix: the pair joins both channels'
+   gate-bias nodes into one node ibn, fed by both mirrors, so the two
+   replicas share 40 uA and any mismatch between them moves both gains
+   alike. The iq bench at tt with eight samples then read -0.13 to +0.10
+   dB of imbalance and 38.5 to 68.0 dB of image rejection, both met
+   (signoff sim, iq at tt, samples 8, on the fix, cores extracted; the
+   moved devices give other draws, so these are other parts). The single
+   channel, with one replica, is unchanged.
 

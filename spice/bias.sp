@@ -2,14 +2,13 @@
 * bias.sp   beta-multiplier bias with start-up
 * ---------------------------------------------------------------------------
 
-.subckt nip_bias vdd vss ibn ibcm ibota ibdet ithr test ibn_q ibcm_q ibota_q
+.subckt nip_bias vdd vss ibn ibcm ibota ibdet ithr test pgate pcasc ncasc ctat
 
-* The _q outputs feed the second channel of nipreuse_iq. The single channel
-* ties them to vdd, and a bench of another block may leave them open, where
-* they rise to vdd. An ibn_q or ibota_q at vdd puts its mirror in triode
-* with no current. ibcm_q is a difference, whose sink would still draw from
-* vdd, so an ibcm_q at vdd turns off its own sink (xnencmq). None of them
-* then draws current or moves pgate, pcasc, ncasc, ngate or ctat.
+* pgate, pcasc, ncasc and ctat are the mirror gates, brought out for the I/Q
+* pair's second channel, whose mirrors are the cell nip_biasq. The single
+* channel leaves them open, so its bias carries only its own mirrors' gate
+* load: the Q mirrors on this cell slowed the bias after a fast supply ramp
+* (design failures, section 2.11).
 
 * beta multiplier, K = 4
 xpm1      top1     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; gm/ID 15 at 0.25 uA/um, L=1 for gm/gds 96 and matching
@@ -55,17 +54,9 @@ xntest    test_b   test     vss      vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.1
 xpmn      topn     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9  ; 2 I_B
 xpcn      ibn      pcasc    topn     vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; cascode, 0.13% over the load range
 
-* ibn_q, copy for the second channel
-xpmnq     topnq    pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9  ; as xpmn
-xpcnq     ibn_q    pcasc    topnq    vdd  sky130_fd_pr__pfet_01v8  w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9   ; as xpcn
-
 * ibota, constant-gm
 xpmota    topota   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; I_B
 xpcota    ibota    pcasc    topota   vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; cascode
-
-* ibota_q, copy for the second channel
-xpmotaq   topotaq  pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; as xpmota
-xpcotaq   ibota_q  pcasc    topotaq  vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; as xpcota
 
 * ibdet, constant-gm, test only
 xpmdet    topdet   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=40    l=1    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  ; I_B
@@ -77,18 +68,6 @@ xpmcm     sumcm    pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=69.2  l=1  
 xnccm     sumcm    ncasc    sinkcm   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; keeps the sink at 0.3 V for every vdd
 xnscm     sinkcm   ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=16.25 l=2    nf=13 ad=2.537  as=2.537  pd=21.56  ps=21.56  ; b = 1.63, fingers as xnctat
 xpccm     ibcm     pcasc    sumcm    vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; cascode
-
-* ibcm_q, copy for the second channel
-* A load holds ibcm_q at its VGS, xpscmq conducts and lifts loadcmq to vdd,
-* and xnencmq passes the sink's current. An open output rises to vdd,
-* xpscmq turns off, xnpcmq pulls loadcmq down and the sink stops.
-xpmcmq    sumcmq   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=69.2  l=1    nf=8  ad=10.034 as=12.542 pd=71.52  ps=89.4   ; as xpmcm
-xpscmq    loadcmq  ibcm_q   vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; senses the load, 0.7 V of VSG at ss_cold
-xnpcmq    loadcmq  ngate    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; 0.09 uA pull-down, 1/114 of xn1
-xnccmq    sumcmq   ncasc    encmq    vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; as xnccm
-xnencmq   encmq    loadcmq  sinkcmq  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; about 400 ohm at VGS 1.3 V, a few mV off the sink's drain
-xnscmq    sinkcmq  ctat     vss      vss  sky130_fd_pr__nfet_01v8  w=16.25 l=2    nf=13 ad=2.537  as=2.537  pd=21.56  ps=21.56  ; as xnscm
-xpccmq    ibcm_q   pcasc    sumcmq   vdd  sky130_fd_pr__pfet_01v8  w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74  ; as xpccm
 
 * ithr, temperature-stable, test only
 xpmthr    sumthr   pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  w=69.2  l=1    nf=8  ad=10.034 as=12.542 pd=71.52  ps=89.4   ; as xpmcm

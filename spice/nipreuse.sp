@@ -8,10 +8,9 @@
 .subckt nipreuse vdd vddlo vss rfp rfn lop lon ifp ifn g0 g1 g2 test loop pad tp tn clk det
 
 * Bias
-* The _q outputs are for the I/Q pair's second channel. Here they sit at vdd,
-* where each mirror carries no current: left open, they had no DC path at
-* the zero-supply operating point, which then needed gmin stepping.
-xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test  vdd   vdd    vdd     nip_bias
+* pgate, pcasc, ncasc and ctat are the bias's mirror gates, which only the
+* I/Q pair's second channel taps; here nothing else loads them.
+xbias  vdd   vss   ibn   ibcm  ibota ibdet ithr  test  pgate pcasc  ncasc   ctat  nip_bias
 
 * Signal path
 xterm  rfp   rfn   vss                                                       nip_term

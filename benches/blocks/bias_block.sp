@@ -1,9 +1,10 @@
 nip_bias block bench
 * ---------------------------------------------------------------------------
-* bias_block.sp   start-up and outputs of nip_bias
+* bias_block.sp   start-up and outputs of nip_bias and nip_biasq
 * ---------------------------------------------------------------------------
 
 .include spice/bias.sp
+.include spice/biasq.sp
 
 * supply ramp, test raised at 14 us
 vsupply   vdd      0        pwl(0 0 10u {vdd})
@@ -21,7 +22,7 @@ xloadota  loadota  loadota  0        0    sky130_fd_pr__nfet_01v8  w=1 l=0.5  nf
 xloaddet  loaddet  loaddet  0        0    sky130_fd_pr__nfet_01v8  w=1 l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadthr  loadthr  0        0             sky130_fd_pr__res_high_po w=1 l=122
 
-* second channel's outputs, loaded as the first's
+* second channel's outputs (nip_biasq), loaded as the first's
 vmeasnq   ibn_q    loadnq   0
 vmeascmq  ibcm_q   loadcmq  0
 vmeasotaq ibota_q  loadotaq 0
@@ -29,7 +30,8 @@ xloadnq   loadnq   loadnq   0        0    sky130_fd_pr__nfet_01v8  w=2 l=0.15 nf
 xloadcmq  loadcmq  0        0             sky130_fd_pr__res_high_po w=1 l=122
 xloadotaq loadotaq loadotaq 0        0    sky130_fd_pr__nfet_01v8  w=1 l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xbias     vdd      0        ibn      ibcm ibota ibdet ithr test ibn_q ibcm_q ibota_q nip_bias
+xbias     vdd      0        ibn      ibcm ibota ibdet ithr test pgate pcasc ncasc ctat nip_bias
+xbiasq    vdd      0        pgate    pcasc ncasc ctat ibn_q ibcm_q ibota_q nip_biasq
 
 .save v(vdd) v(xbias.rtop) v(ibcm) i(vmeasn) i(vmeascm) i(vmeasota) i(vmeasdet) i(vmeasthr) i(vmeasnq) i(vmeascmq) i(vmeasotaq) i(vsupply)
 .control

@@ -16,7 +16,7 @@ nipreuse nmos_current bench: current of the NMOS transconductors, LO running
 .include spice/lobuf.sp
 
 * Blocks
-xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  vdd   vdd    vdd     nip_bias
+xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  pgate pcasc  ncasc   ctat  nip_bias
 xterm  rfp   rfn   0     nip_term
 xgm    vdd   0     rfp   rfn   gnp   gnn   gpp   gpn   ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   vssn  gnp   gnn   gpp   gpn   lbp   lbn   ifp   ifn   nip_core

@@ -10,7 +10,7 @@
 
 * Blocks
 vvdd   vdd   0     {vdd}
-xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  vdd   vdd    vdd     nip_bias
+xbias  vdd   0     ibn   ibcm  ibota ibdet ithr  test  pgate pcasc  ncasc   ctat  nip_bias
 xterm  rfp   rfn   0     nip_term
 xgm    vdd   0     rfp   rfn   gnp   gnn   gpp   gpn   ifp   ifn   ibn   ibcm  ibota nip_gm
 xcore  vdd   0     gnp   gnn   gpp   gpn   lbp   lbn   quadp quadn nip_core
