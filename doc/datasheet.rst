@@ -58,8 +58,8 @@ the sequencer in SystemVerilog.
    * - nip_bias
      - spice/bias.sp
      - Cascoded beta multiplier with start-up, mirror outputs and a
-       temperature-stable threshold current; a second set of outputs for
-       the I/Q pair's Q channel, left open here
+       temperature-stable threshold current; its mirror gates are ports
+       for the I/Q pair's Q mirrors (nip_biasq), left open here
    * - nip_term
      - spice/term.sp
      - 100 ohm differential termination, centre tap grounded
@@ -203,7 +203,7 @@ with a 100 ns ramp, and every measurement window starts 0.55 us after it.
 The table below gives each row of the specification with its limit and the
 least, typical and greatest value over the corners of the row and, where
 the row draws mismatch, its eight fixed-seed samples. The values come from
-the CI run of commit 01fd7d9 on a clean clone (``.ci/run``). The drawn
+the CI run of commit 991f7fe on a clean clone (``.ci/run``). The drawn
 core ``nip_core`` runs extracted (capacitance only) in every bench that
 holds it, and every other block runs as schematic. The
 trip bench holds the detector and the IF load without the core, the logic
@@ -216,13 +216,19 @@ the typical column gives their mean.
 
 In the same run the CMFB loop crossed unity between 4.77 MHz (ss_hot) and
 7.92 MHz (ff_cold), the IM3 slope between -40 and -35 dBm per tone was
-2.95 at tt, and the smallest quad switch margin beyond saturation, read
-from node voltages, was 0.27 V (ff_hot). The IF common mode moved by up to
-46.9 mV across the gain bench's window at ss_hot and 13.2 mV at ss_cold,
-against at most 4 mV at the other corners and 1.9 and 2.5 mV in the CI run
-of c4da7b7: the bias's mirror outputs for the I/Q pair load its gate
-nodes and slow its settling after the 100 ns supply ramp (design failures,
-section 2.11). The supply current is 2.79 mA at tt, 2.55 mA on the ss
+3.11 at tt, and the smallest quad switch margin beyond saturation, read
+from node voltages, was 0.27 V (ff_hot). The IF common mode moved by at
+most 2.56 mV across the gain bench's window (ss_hot) and 2.41 mV at
+ss_cold. In the CI run of 01fd7d9 it had moved 46.9 mV at ss_hot and
+13.2 mV at ss_cold, because the I/Q pair's mirrors, then inside nip_bias,
+loaded its gate nodes and slowed its settling after the 100 ns supply
+ramp; they are now the pair's own cell (design failures, section 2.11).
+The trip bench's samples moved from -2.06 to +2.31 dB in that run to
+-0.69 to +1.31 dB here, since moving the Q mirrors out of nip_bias gives
+the same seeds other draws. The iip3 bench, a nominal run at tt, moved
+from -11.11 to -10.50 dBm with the same change, which at tt takes only
+the Q gate load off the bias; the cause was not traced further. The supply
+current is 2.79 mA at tt, 2.54 mA on the ss
 process and 3.27 mA on the ff process, all at 1.8 V and 27 C, and 4.38 mA
 at ff_hot (1.98 V, 85 C; a stretch row of 4.0 mA, not met), with the LO
 buffer sized for the pair's 1.80 GHz clock. Start-up is longest at the

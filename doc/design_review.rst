@@ -539,7 +539,8 @@ findings with the run or test that covers each in the pair's first cut.
      - The pair's benches take about 3,500 s in CI (pair record, section
        6); make iq-mismatch and make iq-startup run outside CI and were run
        once at 01fd7d9 (pair record, section 7: start-up at most 1.842 us
-       at ff_hot; 45 runs, the imbalance and image-rejection rows missed).
+       at ff_hot; 45 runs, the imbalance and image-rejection rows missed with
+       a replica for each channel, before design failure 9.3's fix).
        CI's time is in the pair record and the README.
    * - IQ5
      - The slave's true outputs would make Q lead I at the IF and put the
@@ -549,8 +550,8 @@ findings with the run or test that covers each in the pair's first cut.
        sign of the wanted tone.
      - iq bench, measurement tests
      - nip_lodiv drives Q from the slave's inverted outputs; the iq bench
-       reads the wanted tone at +5 MHz (image rejection 49.9 to 73.9 dB
-       nominal), its post step prints nothing and fails when the wanted
+       reads the wanted tone at +5 MHz (image rejection 51.0 to 70.5 dB
+       nominal, CI run of 991f7fe), its post step prints nothing and fails when the wanted
        tone is not the larger, and tests/cases/test_iq.py checks a swapped
        pair fails (pytest, 151 passed).
 

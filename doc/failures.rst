@@ -217,7 +217,9 @@ on the schematic.
    single channel leaves those ports open, so it carries no Q gate load
    and no Q outputs. The gain bench at ss_hot then read a drift of
    -2.56 mV and 23.88 dB (signoff sim, gain at ss_hot, on the fix, core
-   extracted). The pair keeps the load, as it must.
+   extracted). The pair keeps the load, as it must. In the CI run of
+   991f7fe the gain bench drifted at most 2.56 mV (ss_hot) and 2.41 mV at
+   ss_cold, and the pair's iq bench 6.5 mV at ss_cold against 13.5 mV.
 
 3 LO buffer
 -----------
@@ -762,7 +764,9 @@ Figures are from the model bench (``signoff sim signoff/nipreuse.toml model
    (the model, cmfb and nmos_current benches do too), the operating point
    needs no gmin stepping, and the model reads gain errors of 0.07 to
    0.42 dB at ff_hot (signoff sim, model at ff_hot, commit 956ed1f, core
-   extracted). The model keeps the line as a failure.
+   extracted). The model keeps the line as a failure. Since 991f7fe the Q
+   mirrors are their own cell, nip_biasq (section 2.11), and nip_bias has
+   no Q outputs to tie.
 
 9 I/Q pair
 ----------

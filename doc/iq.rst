@@ -13,8 +13,9 @@ transconductor (nip_gm), a drawn core (nip_core) and a quad load
 (nip_quad), behind one RF termination (nip_term), and drives them from one
 LO path: the self-biased LO buffer (nip_lobuf) clocked at 1.80 GHz, twice
 the LO frequency, into a static master-slave divide-by-two (nip_lodiv)
-that gives the four phases at 900 MHz. One bias block (nip_bias) feeds
-both channels from one reference. Each channel keeps its own CMFB loop.
+that gives the four phases at 900 MHz. One bias block (nip_bias, with
+the Q channel's mirrors in nip_biasq) feeds both channels from one
+reference. Each channel keeps its own CMFB loop.
 The architecture (section 8, I/Q pair) sets the plan, and the design
 review's rows IQ1 to IQ5 its repairs. This is a first cut: its rows are
 the project's own and live in ``signoff/iq.toml``, with the limits of the
@@ -84,9 +85,12 @@ The table below lists the new and changed cells.
        drivers (1/3 then 4/12 um), each for one quad's two gates
    * - nip_bias
      - spice/bias.sp
-     - A second set of outputs (ibn_q, ibcm_q, ibota_q) for the Q channel
-       from the same beta multiplier; an open ibcm_q turns its own sink
-       off, so the single channel draws nothing through the open outputs
+     - The single channel's bias, with its mirror gates (pgate, pcasc,
+       ncasc, ctat) brought out as ports for the Q channel's mirrors
+   * - nip_biasq
+     - spice/biasq.sp
+     - The Q channel's mirrors (ibn_q, ibcm_q, ibota_q) on nip_bias's
+       mirror gates, copies of the I channel's; only the pair holds it
    * - nipreuse_iq
      - spice/nipreuse_iq.sp
      - The top of the pair, not a listed cell
@@ -124,14 +128,26 @@ widened the gain's spread over the corners by 1.3 dB, which the single
 channel's self-test cannot take (design failures, section 1.13; pending
 list).
 
+The Q channel's mirrors are their own cell, nip_biasq, on nip_bias's
+mirror gates, so the single channel's bias carries no Q gate load: with
+them inside nip_bias, its IF common mode drifted 46.9 mV across the gain
+bench's window at ss_hot (design failures, section 2.11). The two
+channels' NMOS gate-bias nodes are one node, ibn, fed by both ibn mirrors
+into both channels' replicas. A replica for each channel set most of the
+I/Q gain imbalance, since its threshold mismatch moves only its own
+channel's current; on one node the replicas' mismatch moves both gains
+alike (design failures, section 9.3).
+
 4 Budgets and results
 ---------------------
 
 The table below sets each budget of the architecture (section 8.3)
 against the first cut's figures, from the pair's configuration in the CI
-run of commit 01fd7d9 on a clean clone (``signoff run signoff/iq.toml``,
-SIGNOFF OPEN). The CI run of e9246f5, whose pair circuit is the same, gave
-the same figures. The buffer, divider, bias, transconductors and quads are
+run of commit 991f7fe on a clean clone (``signoff run signoff/iq.toml``,
+SIGNOFF OPEN), with the Q mirrors in nip_biasq and the two channels'
+replicas on one node. The CI run of 991f7fe, with a replica for each
+channel, read -0.77 to +0.57 dB of imbalance and 27.1 to 40.8 dB of image
+rejection over the eight samples at tt, both missed. The buffer, divider, bias, transconductors and quads are
 schematic and the two cores extracted in every bench that holds them.
 
 .. list-table::
@@ -146,74 +162,76 @@ schematic and the two cores extracted in every bench that holds them.
    * - Conversion gain, each channel, top code (iq_gain_i, iq_gain_q)
      - 23.5 dB typical
      - >= 20 dB at tt, ss_cold, ff_hot
-     - 22.66 to 24.82 dB (I 22.656, Q 22.659 at ff_hot)
-     - iq bench, CI run of 01fd7d9
+     - 22.66 to 24.79 dB (I 22.657, Q 22.658 at ff_hot)
+     - iq bench, CI run of 991f7fe
    * - Gain imbalance, 8 samples at tt (iq_imbalance)
      - <= 0.1 dB
      - <= 0.2 dB
-     - -0.77 to +0.57 dB, 6 of 8 outside; 0.005 dB nominal. Not met
-     - iq bench, CI run of 01fd7d9
+     - -0.13 to +0.10 dB; 0.007 dB nominal
+     - iq bench, CI run of 991f7fe
    * - Phase error at the IF, 8 samples at tt (iq_phase_error)
      - <= 1.5 deg
      - <= 3 deg
-     - -1.20 to +0.11 deg
-     - iq bench, CI run of 01fd7d9
+     - -0.74 to +1.35 deg
+     - iq bench, CI run of 991f7fe
    * - Image rejection, nominal (iq_irr)
      - >= 35 dB
      - >= 30 dB at tt, ss_cold, ff_hot
-     - 49.9 dB (ss_cold) to 73.9 dB (ff_hot)
-     - iq bench, CI run of 01fd7d9
+     - 51.0 dB (ss_cold) to 70.5 dB (ff_hot)
+     - iq bench, CI run of 991f7fe
    * - Image rejection, 8 samples at tt (iq_irr_mismatch)
      - >= 35 dB
      - >= 30 dB
-     - 27.1 to 40.8 dB, 3 of 8 under. Not met
-     - iq bench, CI run of 01fd7d9
+     - 38.5 to 68.0 dB
+     - iq bench, CI run of 991f7fe
    * - LO phase error at the quad gates, 8 samples at every corner
        (quadrature_phase_error)
      - <= 1.5 deg
      - <= 3 deg
      - -3.33 deg at ss_cold (sample 8); -2.73 to +2.07 deg at ss_hot,
        within 1.62 deg at the others. Not met at ss_cold
-     - quadrature bench, CI run of 01fd7d9
+     - quadrature bench, CI run of 991f7fe
    * - LO phase error at 0.2 V of LO, ss_cold (stretch row)
      - recorded
      - 3 deg, not gated
      - 0.00005 deg, nominal
-     - quadrature bench, CI run of 01fd7d9
+     - quadrature bench, CI run of 991f7fe
    * - Divider at 2.2 GHz, ss_cold (divider_toggle)
      - divides
      - divides from every state
      - divides_correctly = 1, four starting states
-     - iq_toggle bench, CI run of 01fd7d9
+     - iq_toggle bench, CI run of 991f7fe
    * - LO path current at tt (lo_path_current)
      - <= 1.3 mA
      - <= 1.8 mA
      - 1.687 mA. Target not met
-     - quadrature bench, CI run of 01fd7d9
+     - quadrature bench, CI run of 991f7fe
    * - Supply of the pair, 1.8 V and 27 C (iq_supply_current)
      - <= 5.6 mA typical
      - <= 7.0 mA on each process
      - 5.64 to 6.72 mA, the greatest on the ff process
-     - iq_idd bench, CI run of 01fd7d9
+     - iq_idd bench, CI run of 991f7fe
    * - Input match at 905 MHz (iq_input_match)
      - <= -18 dB
      - <= -15 dB
      - -18.58 dB (tt) to -17.13 dB (ff_hot). Target not met at ff_hot
-     - iq_s11 bench (.ac estimate), CI run of 01fd7d9
+     - iq_s11 bench (.ac estimate), CI run of 991f7fe
    * - Start-up on a 10 us ramp
      - as the single channel
      - 2 us, recorded, not gated
      - 0.040 us (ss_cold) to 1.842 us (ff_hot), set by the IF common
        modes (section 7.1)
-     - make iq-startup at 01fd7d9
+     - make iq-startup at 01fd7d9, a replica for each channel and the
+       Q mirrors in nip_bias; not rerun
 
-The iq bench's IF common mode drifted 13.5 mV across its window at
-ss_cold, against 2 mV at tt and 0.2 mV at ff_hot, and 33 to 44 mV at
-ss_hot in make iq-mismatch (section 7.2). The single channel's gain bench,
-with the same bias, drifts 46.9 mV at ss_hot and 13.2 mV at ss_cold in the
-same CI run: the Q channel's mirrors load the bias's gate nodes and slow
-its settling after the 100 ns supply ramp (design failures, section 2.11).
-No row reads the drift.
+The iq bench's IF common mode drifted 6.5 mV across its window at
+ss_cold, against 1.9 mV at tt (1.6 to 2.5 mV over the eight samples) and
+0.1 mV at ff_hot in the CI run of 991f7fe, and 13.5 mV at ss_cold in the
+CI run of 01fd7d9; make iq-mismatch at 01fd7d9 read 33 to 44 mV at
+ss_hot (section 7.2), which has not been rerun. The pair's bias carries
+the Q mirrors' gate load, which slows its settling after the 100 ns
+supply ramp (design failures, section 2.11); the single channel's bias no
+longer does. No row reads the drift.
 
 5 LO path, stage by stage
 -------------------------
@@ -350,11 +368,14 @@ given in section 6.1 with the clean-clone run.
 6.1 CI run
 ~~~~~~~~~~
 
-The clean-clone CI run of commit 01fd7d9 (``env -i HOME= CI=true bash
-.ci/run``) took 2888 s of wall time for ``make check`` and 21,712 s of
-processor time (user 21,570 s, system 141 s) on 8 cores, and passed. The
-pair's configuration ended in SIGNOFF OPEN (every failed item pending),
-and the single channel's and the core's in SIGNOFF PASS. The earlier
+The clean-clone CI run of commit 991f7fe (``env -i HOME= CI=true bash
+.ci/run``) took 2646 s of wall time for ``make check`` and 20,035 s of
+processor time (user 19,904 s, system 131 s) on 8 cores, and passed. The
+pair's configuration ended in SIGNOFF OPEN (spec 10 of 11 items, faults 1
+of 2; the quadrature row at ss_cold and the divider fault's entry on it,
+both pending), and the single channel's and the core's in SIGNOFF PASS.
+The run of 01fd7d9 took 2888 s and 21,712 s and passed, with the
+imbalance and image-rejection rows pending. The earlier
 clean-clone run of e9246f5 took 41 min 48 s and 18,780 s and failed on
 two single-channel runs, the model at ff_hot and the trip bench's sample
 3 at ss_hot; both were the project's own faults, mended in 956ed1f
@@ -423,7 +444,10 @@ the end of every run.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make iq-mismatch`` runs the iq bench at the five corners, nominal and
-eight mismatch samples each. All 45 runs printed irr_db, and the target
+eight mismatch samples each. It was run once, at 01fd7d9, before the two
+channels' replicas shared one node (design failures, section 9.3), and
+not rerun since, so the imbalance and image rejection below are those of
+a replica for each channel. All 45 runs printed irr_db, and the target
 exited with status 1 because two rows are missed (2,582 s of wall time,
 7,551 s of processor time). The nominal runs at tt, ss_cold and ff_hot
 read as in the CI run. The table below gives the samples' range at each
@@ -467,7 +491,9 @@ corner.
 Every sample's gain is over 20 dB and every phase error within 3 degrees.
 The imbalance is outside 0.2 dB in 31 of 40 samples, and the image
 rejection under 30 dB in 13 of 40, the worst 24.2 dB at ss_cold sample 2
-with -1.06 dB of imbalance; both rows stay pending (section 8). The
+with -1.06 dB of imbalance. Both rows are gated at tt only, where the
+shared replica node meets them (section 4); the other corners with it
+are not run (section 8). The
 nominal ss_hot and ff_cold runs, which CI does not make, read 53.3 and
 64.8 dB of image rejection and 0.021 and -0.006 dB of imbalance. The IF
 common mode drifted 33 to 44 mV across the window at ss_hot, against at
@@ -481,10 +507,9 @@ pending list with its best figure.
 
 - The LO phase error with mismatch at ss_cold, -3.33 degrees against 3
   (design failures, section 9.2, four attempts).
-- The gain imbalance with mismatch at tt, -0.77 to +0.57 dB against
-  0.2 dB, and the image rejection that follows from it, 27.1 dB at worst
-  against 30 dB (design failures, section 9.3, one attempt). The blocks
-  that set the imbalance have not been separated.
+- The gain imbalance and image rejection with mismatch at the corners
+  other than tt on the shared replica node: make iq-mismatch was run
+  only on the circuit of 01fd7d9, before the fix (section 7.2).
 - The divider fault's entry on the quadrature row, which signoff cannot
   judge while that row misses; the same patch is judged by the toggle row.
 - The LO path's 1.3 mA target at tt (1.687 mA), the pair's 5.6 mA target
@@ -492,7 +517,7 @@ pending list with its best figure.
   their limits are met.
 - The NMOS transconductor current within 10% of 1.0 mA at every corner
   (design failures, section 1.13).
-- The bias's settling after a fast supply ramp, slowed by the Q
-  channel's mirrors (design failures, section 2.11; pending row
-  cm-settle).
+- The bias's settling after a fast supply ramp within 0.3 us (pending
+  row cm-settle, from the single channel); the pair's own drift with the
+  Q mirrors on the bias is recorded in section 4.
 - The pair's loopback self-test, which comes with a drawn pair.

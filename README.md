@@ -188,35 +188,39 @@ its make targets.
                        |                 ^ lip,lin
                        +--[nip_gm]--[nip_core]--[nip_quad]--> ifqp,ifqn
                                          ^ lqp,lqn
- [nip_bias] -> one set of currents for each channel, from one reference
+ [nip_bias]+[nip_biasq] -> one set of currents for each channel, from one reference
 ```
 
 The table below sets the pair's figures beside the single channel's, both
-from the CI run of commit 01fd7d9 on a clean clone (`signoff run` of
+from the CI run of commit 991f7fe on a clean clone (`signoff run` of
 `signoff/iq.toml` and `signoff/nipreuse.toml`), with the cores extracted
 and every other block as schematic; the single channel's LO buffer
-current is from its block bench (lobuf_block, schematic, at 46216d1). The
-pair's figures are equal to those of the earlier CI run of e9246f5, whose
-pair circuit is the same.
+current is from its block bench (lobuf_block, schematic, at 46216d1). In
+991f7fe both channels' NMOS gate-bias replicas share one node, which took
+the imbalance over eight samples at tt from -0.77 to +0.57 dB (CI run of
+01fd7d9) to the figure below (design failure 9.3).
 
 | Figure | Single channel | Pair, I and Q | Corner, run |
 |---|---|---|---|
-| Conversion gain, top code | 22.57 to 24.67 dB | 22.66 to 24.82 dB | every corner (single), tt, ss_cold, ff_hot (pair) |
-| Gain imbalance I over Q, 8 samples | - | -0.77 to +0.57 dB (limit 0.2 dB, not met) | tt |
-| Phase error at the IF, 8 samples | - | -1.20 to +0.11 deg (limit 3 deg) | tt |
-| Image rejection, nominal | - | 49.9 to 73.9 dB (limit 30 dB) | ss_cold, ff_hot |
-| Image rejection, 8 samples | - | 27.1 to 40.8 dB (limit 30 dB, not met) | tt |
+| Conversion gain, top code | 22.57 to 24.62 dB | 22.66 to 24.79 dB | every corner (single), tt, ss_cold, ff_hot (pair) |
+| Gain imbalance I over Q, 8 samples | - | -0.13 to +0.10 dB (limit 0.2 dB) | tt |
+| Phase error at the IF, 8 samples | - | -0.74 to +1.35 deg (limit 3 deg) | tt |
+| Image rejection, nominal | - | 51.0 to 70.5 dB (limit 30 dB) | ss_cold, ff_hot |
+| Image rejection, 8 samples | - | 38.5 to 68.0 dB (limit 30 dB) | tt |
 | LO phase error at the quad gates, 8 samples | - | -3.33 to +2.07 deg (limit 3 deg, not met at ss_cold) | every corner |
 | LO path current | 0.62 mA (buffer at 900 MHz, lobuf_block) | 1.687 mA (limit 1.8 mA) | tt |
 | Supply current, 1.8 V and 27 C | 3.27 mA (ff) | 5.64 to 6.72 mA (the ff process, limit 7.0 mA) | each process |
 | Input match at 905 MHz | - | -18.6 to -17.1 dB (limit -15 dB, .ac estimate) | tt, ss_cold, ff_hot |
 
-The pair's rows that are not met (the LO phase error at ss_cold, the gain
-imbalance and the image rejection with mismatch) stand in the pending
-list with their best figures and the attempts recorded in the design
-failures (sections 9.2 and 9.3), and `signoff run signoff/iq.toml` ended in
-SIGNOFF OPEN in the CI run of 01fd7d9, with the single channel's
-configuration and the core's in SIGNOFF PASS. The earlier CI run of
+The pair's one row that is not met, the LO phase error with mismatch at
+ss_cold, stands in the pending list with its best figure and the attempts
+recorded in the design failures (section 9.2), with the divider fault's
+entry on that row, which signoff cannot judge while the row misses; `signoff
+run signoff/iq.toml` ended in SIGNOFF OPEN in the CI run of 991f7fe, with
+the single channel's configuration and the core's in SIGNOFF PASS. The
+Q channel's mirrors are their own cell, nip_biasq, so the single channel's
+bias no longer carries their gate load, which had slowed its settling
+after the supply ramp (design failure 2.11). The earlier CI run of
 e9246f5 had failed on two single-channel runs, which were the project's
 own faults and are mended: the model voided its step run at ff_hot on a
 stale operating-point message, because the bias's Q outputs were left
@@ -225,19 +229,22 @@ only 1.6 dB under the design level at ss_hot (design failure 4.19). The
 stretch row of the single channel's supply at every corner reads 4.38 mA
 at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight
 samples at every corner are the make targets `iq-startup` and
-`iq-mismatch`, run once at 01fd7d9 (records in `doc/iq.rst`, section 7):
-start-up at most 1.84 us (ff_hot), and over the five corners the
-imbalance reaches -1.06 dB and the image rejection 24.2 dB (ss_cold).
+`iq-mismatch`, run once at 01fd7d9, before the shared replica node and
+nip_biasq, and not rerun (records in `doc/iq.rst`, section 7): start-up
+at most 1.84 us (ff_hot), and over the five corners, with a replica for
+each channel, the imbalance reached -1.06 dB and the image rejection
+24.2 dB (ss_cold).
 
 ## CI time
 
-With the I/Q pair's configuration, `make check` took 2888 s of wall time
-and the whole of `.ci/run` 21,712 s of processor time on 8 cores (clean
-clone of 01fd7d9, `env -i HOME= CI=true bash .ci/run` with the design
+With the I/Q pair's configuration, `make check` took 2646 s of wall time
+and the whole of `.ci/run` 20,035 s of processor time on 8 cores (clean
+clone of 991f7fe, `env -i HOME= CI=true bash .ci/run` with the design
 documents beside it and nothing else running), against the aim of 30
 minutes and the project's own target of 20 minutes, which the pending
 list keeps. The pair's benches take about 3,500 s of it (`doc/iq.rst`,
-section 6). The clean-clone run of e9246f5, with the same benches but one
+section 6). The clean-clone run of 01fd7d9, with the same benches, took
+2888 s and 21,712 s. The clean-clone run of e9246f5, with the same benches but one
 run fewer a trip sample, took 2508 s and 18,780 s; most benches' runs
 took 9 to 18% longer in the run of 01fd7d9, so the machine ran slower.
 Before the pair, `make check` took 1883 s of wall time and `.ci/run`
