@@ -540,7 +540,8 @@ findings with the run or test that covers each in the pair's first cut.
        6); make iq-mismatch and make iq-startup run outside CI and were run
        once at 01fd7d9 (pair record, section 7: start-up at most 1.842 us
        at ff_hot; 45 runs, the imbalance and image-rejection rows missed with
-       a replica for each channel, before design failure 9.3's fix).
+       a replica for each channel, before design failure 9.3's fix), and
+       make iq-mismatch again at 65d1ec0 (every row met in all 45 runs).
        CI's time is in the pair record and the README.
    * - IQ5
      - The slave's true outputs would make Q lead I at the IF and put the

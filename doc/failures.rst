@@ -846,6 +846,8 @@ LO buffer and divider as schematic into the gates of two extracted cores,
    alike. The iq bench at tt with eight samples then read -0.13 to +0.10
    dB of imbalance and 38.5 to 68.0 dB of image rejection, both met
    (signoff sim, iq at tt, samples 8, on the fix, cores extracted; the
-   moved devices give other draws, so these are other parts). The single
+   moved devices give other draws, so these are other parts). make
+   iq-mismatch at 65d1ec0 met both rows in all 40 samples of the five
+   corners: -0.19 to +0.12 dB and 34.6 dB at worst (ss_cold). The single
    channel, with one replica, is unchanged.
 

@@ -227,8 +227,8 @@ schematic and the two cores extracted in every bench that holds them.
 The iq bench's IF common mode drifted 6.5 mV across its window at
 ss_cold, against 1.9 mV at tt (1.6 to 2.5 mV over the eight samples) and
 0.1 mV at ff_hot in the CI run of 991f7fe, and 13.5 mV at ss_cold in the
-CI run of 01fd7d9; make iq-mismatch at 01fd7d9 read 33 to 44 mV at
-ss_hot (section 7.2), which has not been rerun. The pair's bias carries
+CI run of 01fd7d9; make iq-mismatch at 65d1ec0 read 31 to 43 mV over
+the samples at ss_hot (section 7.2). The pair's bias carries
 the Q mirrors' gate load, which slows its settling after the 100 ns
 supply ramp (design failures, section 2.11); the single channel's bias no
 longer does. No row reads the drift.
@@ -385,11 +385,14 @@ aim (pending row ci-time).
 7 Records of the make targets
 -----------------------------
 
-Both targets ran once on commit 01fd7d9 (a clean clone of branch
-iq-pair), side by side on 8 cores: ``make iq-startup IQ_JOBS=5`` and
-``make iq-mismatch IQ_JOBS=3``, with nothing else on the machine. The
-cores are extracted and every other block is schematic. The pair's
-circuit is that of e9246f5.
+Both targets ran on commit 01fd7d9 (a clean clone of branch iq-pair),
+side by side on 8 cores: ``make iq-startup IQ_JOBS=5`` and ``make
+iq-mismatch IQ_JOBS=3``, with nothing else on the machine; that pair
+circuit is that of e9246f5. ``make iq-mismatch`` ran again on a clean
+clone of 65d1ec0, alone on the machine, after the Q mirrors became
+nip_biasq and the channels' replicas shared one node; ``make
+iq-startup`` was not rerun. The cores are extracted and every other
+block is schematic.
 
 7.1 Start-up
 ~~~~~~~~~~~~
@@ -444,14 +447,13 @@ the end of every run.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make iq-mismatch`` runs the iq bench at the five corners, nominal and
-eight mismatch samples each. It was run once, at 01fd7d9, before the two
-channels' replicas shared one node (design failures, section 9.3), and
-not rerun since, so the imbalance and image rejection below are those of
-a replica for each channel. All 45 runs printed irr_db, and the target
-exited with status 1 because two rows are missed (2,582 s of wall time,
-7,551 s of processor time). The nominal runs at tt, ss_cold and ff_hot
-read as in the CI run. The table below gives the samples' range at each
-corner.
+eight mismatch samples each. Its last run was on a clean clone of commit
+65d1ec0 (``make iq-mismatch IQ_JOBS=8``, 1,146 s of wall time and 8,700 s
+of processor time), with the Q mirrors in nip_biasq and both channels'
+replicas on one node. All 45 runs printed irr_db, every row was met and
+the target exited with status 0. The nominal runs at tt, ss_cold and
+ff_hot read as in the CI run of 991f7fe. The table below gives the
+samples' range at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -463,41 +465,44 @@ corner.
      - Phase error (deg)
      - Image rejection (dB)
    * - tt
-     - 23.12 to 24.38
-     - -0.77 to +0.57
-     - -1.20 to +0.11
-     - 27.1 to 40.8
+     - 23.48 to 24.06
+     - -0.13 to +0.10
+     - -0.74 to +1.35
+     - 38.5 to 68.0
    * - ss_hot
-     - 23.40 to 24.45
-     - -0.60 to +0.49
-     - -1.85 to +0.36
-     - 29.1 to 44.0
+     - 23.61 to 24.15
+     - -0.19 to +0.09
+     - -0.57 to +1.87
+     - 35.7 to 49.2
    * - ff_cold
-     - 22.44 to 24.05
-     - -0.96 to +0.73
-     - -1.09 to +0.22
-     - 25.1 to 37.8
+     - 23.08 to 23.79
+     - -0.05 to +0.12
+     - -0.65 to +1.00
+     - 41.0 to 53.6
    * - ss_cold
-     - 23.70 to 25.46
-     - -1.06 to +0.76
-     - -2.02 to +0.86
-     - 24.2 to 36.3
+     - 24.27 to 25.06
+     - -0.14 to +0.11
+     - -0.79 to +2.14
+     - 34.6 to 48.4
    * - ff_hot
-     - 22.11 to 22.99
-     - -0.54 to +0.41
-     - -0.93 to +0.24
-     - 30.1 to 44.9
+     - 22.40 to 22.79
+     - -0.06 to +0.07
+     - -1.25 to +0.79
+     - 38.9 to 52.3
 
-Every sample's gain is over 20 dB and every phase error within 3 degrees.
-The imbalance is outside 0.2 dB in 31 of 40 samples, and the image
-rejection under 30 dB in 13 of 40, the worst 24.2 dB at ss_cold sample 2
-with -1.06 dB of imbalance. Both rows are gated at tt only, where the
-shared replica node meets them (section 4); the other corners with it
-are not run (section 8). The
-nominal ss_hot and ff_cold runs, which CI does not make, read 53.3 and
-64.8 dB of image rejection and 0.021 and -0.006 dB of imbalance. The IF
-common mode drifted 33 to 44 mV across the window at ss_hot, against at
-most 18 mV elsewhere; no row reads the drift.
+Every sample's gain is over 20 dB, every imbalance within 0.2 dB (the
+largest -0.19 dB at ss_hot sample 4), every phase error within 3 degrees
+and every image rejection over 30 dB (the least 34.6 dB at ss_cold
+sample 5). The nominal ss_hot and ff_cold runs, which CI does not make,
+read 57.9 and 66.7 dB of image rejection and 0.001 and -0.006 dB of
+imbalance. The IF common mode drifted 31 to 43 mV across the window at
+ss_hot, against at most 6.5 mV nominal elsewhere; no row reads the drift.
+
+The target's earlier run, at 01fd7d9 with a replica for each channel and
+the Q mirrors inside nip_bias (2,582 s of wall time, 7,551 s of
+processor time, IQ_JOBS=3), exited with status 1: the imbalance reached
+-1.06 dB and was outside 0.2 dB in 31 of 40 samples, and the image
+rejection fell to 24.2 dB (ss_cold sample 2), under 30 dB in 13 of 40.
 
 8 Not done
 ----------
@@ -507,9 +512,6 @@ pending list with its best figure.
 
 - The LO phase error with mismatch at ss_cold, -3.33 degrees against 3
   (design failures, section 9.2, four attempts).
-- The gain imbalance and image rejection with mismatch at the corners
-  other than tt on the shared replica node: make iq-mismatch was run
-  only on the circuit of 01fd7d9, before the fix (section 7.2).
 - The divider fault's entry on the quadrature row, which signoff cannot
   judge while that row misses; the same patch is judged by the toggle row.
 - The LO path's 1.3 mA target at tt (1.687 mA), the pair's 5.6 mA target

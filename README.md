@@ -229,11 +229,14 @@ only 1.6 dB under the design level at ss_hot (design failure 4.19). The
 stretch row of the single channel's supply at every corner reads 4.38 mA
 at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight
 samples at every corner are the make targets `iq-startup` and
-`iq-mismatch`, run once at 01fd7d9, before the shared replica node and
-nip_biasq, and not rerun (records in `doc/iq.rst`, section 7): start-up
-at most 1.84 us (ff_hot), and over the five corners, with a replica for
-each channel, the imbalance reached -1.06 dB and the image rejection
-24.2 dB (ss_cold).
+`iq-mismatch` (records in `doc/iq.rst`, section 7). `make iq-startup` ran
+at 01fd7d9, before nip_biasq and the shared replica node, and was not
+rerun: start-up at most 1.84 us (ff_hot). `make iq-mismatch` on a clean
+clone of 65d1ec0 met every row in all 40 samples of the five corners:
+imbalance -0.19 to +0.12 dB, image rejection 34.6 dB at worst (ss_cold),
+phase error -1.25 to +2.14 deg; at 01fd7d9, with a replica for each
+channel, the imbalance had reached -1.06 dB and the image rejection
+24.2 dB.
 
 ## CI time
 
