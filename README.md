@@ -227,7 +227,7 @@ stale operating-point message, because the bias's Q outputs were left
 open (design failure 8.10), and the trip bench's search window reached
 only 1.6 dB under the design level at ss_hot (design failure 4.19). The
 stretch row of the single channel's supply at every corner reads 4.38 mA
-at ff_hot, over 4.0 mA, with the new LO buffer. Its start-up and its eight
+at ff_hot, over 4.0 mA, with the new LO buffer. The pair's start-up and its eight
 samples at every corner are the make targets `iq-startup` and
 `iq-mismatch` (records in `doc/iq.rst`, section 7). `make iq-startup` ran
 at 01fd7d9, before nip_biasq and the shared replica node, and was not
