@@ -224,8 +224,9 @@ ss_cold. In the CI run of 01fd7d9 it had moved 46.9 mV at ss_hot and
 loaded its gate nodes and slowed its settling after the 100 ns supply
 ramp; they are now the pair's own cell (design failures, section 2.11).
 The trip bench's samples moved from -2.06 to +2.31 dB in that run to
--0.69 to +1.31 dB here, since moving the Q mirrors out of nip_bias gives
-the same seeds other draws. The iip3 bench, a nominal run at tt, moved
+-0.69 to +1.31 dB here; moving the Q mirrors out of nip_bias removes
+devices that took draws, so the same seeds most likely fall on other
+draws, which was not checked. The iip3 bench, a nominal run at tt, moved
 from -11.11 to -10.50 dBm with the same change, which at tt takes only
 the Q gate load off the bias; the cause was not traced further. The supply
 current is 2.79 mA at tt, 2.54 mA on the ss

@@ -836,10 +836,11 @@ LO buffer and divider as schematic into the gates of two extracted cores,
    With nip_quad's or nip_bias's mismatch zeroed it read -0.74 to +0.55
    and -0.68 to +0.51 dB; with nip_gm's, -0.03 to +0.14 dB; with all six
    schematic blocks', -0.02 to +0.09 dB. Inside nip_gm, zeroing the CMFB
-   amplifier, the common-mode reference or the sense resistors left -0.76
-   to +0.60 dB, and zeroing the NMOS replica (xmrep) alone left -0.06 to
+   amplifier, the common-mode reference or the sense resistors left -0.78
+   to +0.60 dB at most, and zeroing the NMOS replica (xmrep) alone left -0.06 to
    +0.09 dB. Each channel's replica sets its own transconductors' gate
-   voltage, so its threshold mismatch, about 9 mV at 1.38/0.25 um, moves
+   voltage, so its threshold mismatch, estimated at about 9 mV at
+   1.38/0.25 um and not simulated alone, moves
    one channel's current and gain. Fix: the pair joins both channels'
    gate-bias nodes into one node ibn, fed by both mirrors, so the two
    replicas share 40 uA and any mismatch between them moves both gains
