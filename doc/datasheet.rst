@@ -135,8 +135,8 @@ order of its port list. Logic levels are those of the vdd supply.
      - Closes the attenuator's pass switch of the selected code
    * - pad
      - logic input
-     - Inserts the attenuator's pad, which weakens the tester tone by 5.0 to
-       5.5 dB at every code
+     - Inserts the attenuator's pad, which weakens the tester tone by 5.6 to
+       6.1 dB over the corners (section 6)
    * - tp, tn
      - test input
      - Differential tester tone into the attenuator, 200 mV peak open
