@@ -41,16 +41,33 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -p no:cacheprovider tests/cases
 
 # Sign-off of every configuration
-# The configurations run side by side, each into its own log, which is
-# printed whole once both have ended.
+# signoff runs up to -j simulations at a time, one core each, and times each
+# out on its wall time. The single channel's configuration, about four
+# fifths of CI's processor time, runs on three quarters of the cores; the
+# other configurations run one after another on the rest, beside it. The
+# two lanes never start more simulations than the machine has cores, so a
+# run's wall time stays its own processor time (design failure 6.16). Each
+# configuration writes its own log, printed whole once both lanes have ended.
+CORES        := $(shell nproc)
+SIDE_CORES   := $(shell c=$(CORES); echo $$(( c / 4 > 1 ? c / 4 : 1 )))
+MAIN_CORES   := $(shell c=$(CORES); s=$(SIDE_CORES); echo $$(( c - s > 1 ? c - s : 1 )))
+MAIN_CONFIG  := signoff/nipreuse.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: layout build/nip_seq.vvp
-	@mkdir -p build/logs; status=0; pids=""; \
+	@mkdir -p build/logs; \
+	run() { \
+		name=build/logs/$$(basename $$1 .toml); start=$$(date +%s); \
+		signoff run $$1 -j $$2 > $$name.log 2>&1; code=$$?; \
+		echo "-j $$2, $$(( $$(date +%s) - start )) s of wall time" > $$name.time; \
+		return $$code; \
+	}; \
+	run $(MAIN_CONFIG) $(MAIN_CORES) & main=$$!; \
+	( status=0; for config in $(SIDE_CONFIGS); do run $$config $(SIDE_CORES) || status=1; done; exit $$status ) & side=$$!; \
+	status=0; wait $$main || status=1; wait $$side || status=1; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-		echo "--- signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+		name=build/logs/$$(basename $$config .toml); \
+		echo "--- signoff run $$config ($$(cat $$name.time))"; cat $$name.log; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

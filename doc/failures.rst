@@ -608,6 +608,22 @@ on the drawn core.
    solver. The bench now runs at reltol 1e-5: 1075 s of processor time a
    run against 455 s, and its time-out is 60 minutes.
 
+6.16 CI timed out with three configurations side by side
+   The clean-clone CI run of 37f1fd9 failed after about 5,570 s of make
+   check on time-outs alone: the core's gain at tt (10 minutes), the
+   pair's iq and iq_idd runs at tt (15 and 10 minutes), and the single
+   channel's start-up and selftest at tt (40 minutes). make check started
+   the three configurations side by side, and each signoff run starts as
+   many simulations as the machine has cores, so 8 cores carried up to 24
+   runs, each at about a third of a core, against time-outs of about three
+   times a run's processor time (6.13). The machine also ran slower than
+   in the runs of the README's table: the core's gain bench at tt (signoff
+   sim, extracted core) took 182 and 203 s of processor time alone against
+   72 s, and 118 s in a later run. make check now runs the single
+   channel's configuration with -j at three quarters of the cores and the
+   other configurations one after another on the rest, beside it, so it
+   never starts more runs than there are cores.
+
 7 Sequencer
 -----------
 

@@ -301,10 +301,10 @@ the sum. The start-up deck's 13 us and 50 ps are fixed by its definition
 and design failure 6.1, and the selftest bench's waits by the margins of
 its strobes (design review, section 1.4), so the sum supports about
 13,100 s of processor time for CI as it stands, about 29 minutes
-of wall time on 8 cores and about 110 minutes on 2. A 2-core machine
-runs about twice as many runs as cores with both configurations side by
-side, so each bench's time-out is about three times its processor time a
-run (design failure 6.13). The 20-minute target needs about 9,600 s, which
+of wall time on 8 cores and about 110 minutes on 2. `make check` never starts more
+simulations than the machine has cores (design failure 6.16), and each
+bench's time-out is about three times its processor time a run at tt
+(design failure 6.13). The 20-minute target needs about 9,600 s, which
 the table does not support.
 
 ## Use
@@ -314,7 +314,7 @@ Two commands do all the set-up and checking:
 | Command | What it does |
 |---|---|
 | `make demo` | Makes the Python environment (`build/venv`), draws the core, and runs the gain bench at the typical corner on the extracted core, printing the conversion gain. |
-| `make check` | The whole test: the measurement code's pytest cases, the drawn core and the sequencer's co-simulation image, then `signoff run` on every configuration in `signoff/` side by side, then the pending list. |
+| `make check` | The whole test: the measurement code's pytest cases, the drawn core and the sequencer's co-simulation image, then `signoff run` on every configuration in `signoff/`, the single channel's on three quarters of the cores and the others one after another on the rest beside it, then the pending list. |
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
 Other targets are listed in the table below. None of them runs in CI.
