@@ -622,7 +622,14 @@ on the drawn core.
    72 s, and 118 s in a later run. make check now runs the single
    channel's configuration with -j at three quarters of the cores and the
    other configurations one after another on the rest, beside it, so it
-   never starts more runs than there are cores.
+   never starts more runs than there are cores. In the clean-clone run of
+   that change (7549c55), stopped after 4,400 s, every run held a whole
+   core, and runs took about three times the table's processor time with
+   every core busy: start-up 1,905 to 2,350 s (696 s in the table), selftest
+   1,659 to 1,849 s at four corners (577 s), iq 434 to 670 s (183 s), and
+   the gain bench 207 to 294 s (72 s). The selftest run at ff_cold reached
+   its 40 minutes and was stopped, so each configuration now sets patience
+   = 2, which doubles every time-out.
 
 7 Sequencer
 -----------

@@ -304,7 +304,7 @@ its strobes (design review, section 1.4), so the sum supports about
 of wall time on 8 cores and about 110 minutes on 2. `make check` never starts more
 simulations than the machine has cores (design failure 6.16), and each
 bench's time-out is about three times its processor time a run at tt
-(design failure 6.13). The 20-minute target needs about 9,600 s, which
+(design failure 6.13), doubled by each configuration's patience (6.16). The 20-minute target needs about 9,600 s, which
 the table does not support.
 
 ## Use
