@@ -629,7 +629,9 @@ on the drawn core.
    1,659 to 1,849 s at four corners (577 s), iq 434 to 670 s (183 s), and
    the gain bench 207 to 294 s (72 s). The selftest run at ff_cold reached
    its 40 minutes and was stopped, so each configuration now sets patience
-   = 2, which doubles every time-out.
+   = 2, which doubles every time-out. The clean-clone run of c3b0c13
+   passed: make check took 5,969 s and .ci/run 44,319 s of processor time,
+   and the selftest run at ff_cold took 3,320 s of its 80 minutes.
 
 7 Sequencer
 -----------

@@ -379,8 +379,13 @@ imbalance and image-rejection rows pending. The earlier
 clean-clone run of e9246f5 took 41 min 48 s and 18,780 s and failed on
 two single-channel runs, the model at ff_hot and the trip bench's sample
 3 at ss_hot; both were the project's own faults, mended in 956ed1f
-(design failures, sections 4.19 and 8.10). CI stays over its 30-minute
-aim (pending row ci-time).
+(design failures, sections 4.19 and 8.10). The clean-clone run of
+c3b0c13, on a machine that ran each simulation about three times slower,
+took 5,969 s and 44,319 s and passed; the pair's configuration ran with
+-j 2 after the core's, beside the single channel's, for 4,851 s (iq runs
+398 to 646 s, quadrature runs 17 to 39 s), and ended in SIGNOFF OPEN on
+the same two items (design failures, section 6.16). CI stays over its
+30-minute aim (pending row ci-time).
 
 7 Records of the make targets
 -----------------------------

@@ -240,9 +240,27 @@ channel, the imbalance had reached -1.06 dB and the image rejection
 
 ## CI time
 
-With the I/Q pair's configuration, `make check` took 2646 s of wall time
-and the whole of `.ci/run` 20,035 s of processor time on 8 cores (clean
-clone of 991f7fe, `env -i HOME= CI=true bash .ci/run` with the design
+In the clean-clone run of c3b0c13 (`env -i HOME= CI=true bash .ci/run`
+with the design documents beside it and nothing else running), `make
+check` took 5,969 s of wall time and the whole of `.ci/run` 44,319 s of
+processor time (user 44,133 s, system 186 s) on 8 cores, and passed. The
+single channel's configuration ran with -j 6 for 5,950 s, and beside it
+the core's and the pair's ran one after another with -j 2 for 456 s and
+4,851 s. Every simulation held a whole core, and each took about three
+times its processor time in the table below (the gain bench 205 to 306 s
+against 72 s, the start-up bench 1,626 to 2,253 s against 696 s, the
+selftest bench 1,491 to 3,320 s against 577 s); the core's gain bench at
+tt alone took 118 s at the start of the same session. The same benches
+therefore took 2.2 times the processor time of the run of 991f7fe below.
+The single channel's and the core's configurations ended in SIGNOFF PASS,
+the pair's in SIGNOFF OPEN on its two pending items. The run of 7549c55,
+the same two lanes with the earlier time-outs, was stopped by hand after
+about 4,400 s, once its selftest run at ff_cold had reached 40 minutes
+(design failure 6.16).
+
+Before, with the I/Q pair's configuration, `make check` took 2646 s of
+wall time and the whole of `.ci/run` 20,035 s of processor time on 8
+cores (clean clone of 991f7fe, `env -i HOME= CI=true bash .ci/run` with the design
 documents beside it and nothing else running), against the aim of 30
 minutes and the project's own target of 20 minutes, which the pending
 list keeps. The pair's benches take about 3,500 s of it (`doc/iq.rst`,
