@@ -44,10 +44,11 @@ test: $(VENV)/installed
 # signoff runs up to -j simulations at a time, one core each, and times each
 # out on its wall time. The single channel's configuration, about four
 # fifths of CI's processor time, runs on three quarters of the cores; the
-# other configurations run one after another on the rest, beside it. The
-# two lanes never start more simulations than the machine has cores, so a
-# run's wall time stays its own processor time (design failure 6.16). Each
-# configuration writes its own log, printed whole once both lanes have ended.
+# other configurations run one after another on the rest, beside it. On
+# two or more cores the two lanes never start more simulations than the
+# machine has cores, so a run's wall time stays its own processor time
+# (design failure 6.16). Each configuration writes its own log, printed
+# whole once both lanes have ended.
 CORES        := $(shell nproc)
 SIDE_CORES   := $(shell c=$(CORES); echo $$(( c / 4 > 1 ? c / 4 : 1 )))
 MAIN_CORES   := $(shell c=$(CORES); s=$(SIDE_CORES); echo $$(( c - s > 1 ? c - s : 1 )))
